@@ -1,0 +1,1 @@
+"""Rotaxa: continuous-time filters to sized gm-C blocks on sky130A"""

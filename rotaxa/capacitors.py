@@ -1,0 +1,82 @@
+"""MIM unit choice and capacitor rounding"""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .ladder import GmC
+
+
+class CapacitorError(ValueError):
+    pass
+
+
+@dataclass
+class CapacitorSet:
+    side_um: float
+    unit_farad: float
+    pitch_um: float
+    node_units: dict
+    bridge_units: dict
+    replica_units: int
+
+    @property
+    def units(self):
+        return (sum(self.node_units.values()) + 2 * sum(self.bridge_units.values())
+                + self.replica_units)
+
+    @property
+    def area_um2(self):
+        return self.units * self.pitch_um**2
+
+    def circuit(self, gm):
+        """Differential ladder capacitances of the rounded set"""
+        node = {k: n * self.unit_farad for k, n in self.node_units.items()}
+        bridge = {k: n * self.unit_farad / 2 for k, n in self.bridge_units.items()}
+        return GmC(node, bridge, gm)
+
+    @property
+    def replica_farad(self):
+        return self.replica_units * self.unit_farad
+
+
+def unit_farad(mim, side_um):
+    return mim.farad_per_um2 * (side_um + mim.edge_growth_um) ** 2
+
+
+def _even(value):
+    return 2 * max(1, round(value / 2))
+
+
+def quantise(ideal, replica_farad, mim, side_um):
+    """Whole units; floating capacitors in two equal halves, bridging ones per half"""
+    if side_um < mim.min_side_um:
+        raise CapacitorError(f"a {side_um} um unit is below the {mim.min_side_um} um minimum")
+    unit = unit_farad(mim, side_um)
+    node_units = {k: _even(c / unit) for k, c in ideal.node.items()}
+    bridge_units = {k: max(1, round(2 * c / unit)) for k, c in ideal.bridge.items()}
+    replica_units = _even(replica_farad / unit)
+    return CapacitorSet(side_um, unit, side_um + mim.gap_um, node_units, bridge_units, replica_units)
+
+
+def candidate_sides(mim, ideal):
+    """Unit sides on the grid from the minimum up to the one that leaves the smallest capacitor two units"""
+    smallest = min(min(ideal.node.values()), 2 * min(ideal.bridge.values()))
+    largest_unit = smallest / 2
+    largest_side = math.sqrt(largest_unit / mim.farad_per_um2) - mim.edge_growth_um
+    steps = int(math.floor((largest_side - mim.min_side_um) / mim.grid_um + 1e-9))
+    if steps < 0:
+        raise CapacitorError("the smallest capacitor is below two of the smallest MIM units")
+    return [round(mim.min_side_um + i * mim.grid_um, 6) for i in range(steps + 1)]
+
+
+def choose_unit(ideal, replica_farad, mim, accept):
+    """Least-area rounded set that accept() passes, trying the smallest areas first"""
+    sets = [quantise(ideal, replica_farad, mim, side) for side in candidate_sides(mim, ideal)]
+    sets.sort(key=lambda c: (c.area_um2, -c.side_um))
+    tried = 0
+    for capacitors in sets:
+        tried += 1
+        if accept(capacitors):
+            return capacitors, tried
+    raise CapacitorError(f"no MIM unit among {len(sets)} sizes keeps the figures after rounding")

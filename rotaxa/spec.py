@@ -1,0 +1,123 @@
+"""Filter specification and kit data"""
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = Path(__file__).parent / "kits"
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass
+class Mim:
+    device: str
+    farad_per_um2: float
+    edge_growth_um: float
+    min_side_um: float
+    gap_um: float
+    grid_um: float
+
+
+@dataclass
+class Design:
+    name: str
+    kit: str
+    order: int
+    ripple_db: float
+    edge_hz: float
+    stopband_ratio: float
+    attenuation_db: float
+    resistance_ohm: float
+    gm_s: float
+    cutoff_error: float
+    tolerance_ripple_db: float
+    tolerance_attenuation_db: float
+    mim: Mim
+
+    @property
+    def stopband_hz(self):
+        return self.edge_hz * self.stopband_ratio
+
+
+def _read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise SpecError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not valid TOML ({error})") from None
+
+
+def _number(table, key, where, integer=False):
+    if key not in table:
+        raise SpecError(f"{where}: missing key '{key}'")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(f"{where}: '{key}' must be a number, not {value!r}")
+    if integer and not isinstance(value, int):
+        raise SpecError(f"{where}: '{key}' must be a whole number")
+    return value
+
+
+def _table(document, key, where):
+    if key not in document:
+        raise SpecError(f"{where}: missing table [{key}]")
+    if not isinstance(document[key], dict):
+        raise SpecError(f"{where}: '{key}' must be a table")
+    return document[key]
+
+
+def load_kit(name, where="kit"):
+    if not isinstance(name, str) or not (KITS / f"{name}.toml").is_file():
+        known = ", ".join(sorted(path.stem for path in KITS.glob("*.toml")))
+        raise SpecError(f"{where}: unknown kit '{name}' (Rotaxa has data for: {known})")
+    data = _read_toml(KITS / f"{name}.toml")
+    mim = data["mim"]
+    return Mim(mim["device"], mim["farad_per_um2"], mim["edge_growth_um"],
+               mim["min_side_um"], mim["gap_um"], mim["grid_um"])
+
+
+def load_design(path):
+    document = _read_toml(path)
+    where = str(path)
+    for key in ("name", "kit"):
+        if key not in document:
+            raise SpecError(f"{where}: missing key '{key}'")
+    name = document["name"]
+    if not isinstance(name, str) or not name.isidentifier():
+        raise SpecError(f"{where}: 'name' must be a plain identifier")
+    mim = load_kit(document["kit"], where)
+    filter_table = _table(document, "filter", where)
+    tolerance = _table(document, "tolerance", where)
+    design = Design(
+        name=name,
+        kit=document["kit"],
+        order=_number(filter_table, "order", f"{where} [filter]", integer=True),
+        ripple_db=_number(filter_table, "ripple_db", f"{where} [filter]"),
+        edge_hz=_number(filter_table, "edge_hz", f"{where} [filter]"),
+        stopband_ratio=_number(filter_table, "stopband_ratio", f"{where} [filter]"),
+        attenuation_db=_number(filter_table, "attenuation_db", f"{where} [filter]"),
+        resistance_ohm=_number(filter_table, "resistance_ohm", f"{where} [filter]"),
+        gm_s=_number(filter_table, "gm_s", f"{where} [filter]"),
+        cutoff_error=_number(tolerance, "cutoff_error", f"{where} [tolerance]"),
+        tolerance_ripple_db=_number(tolerance, "ripple_db", f"{where} [tolerance]"),
+        tolerance_attenuation_db=_number(tolerance, "attenuation_db", f"{where} [tolerance]"),
+        mim=mim,
+    )
+
+    # check ranges before any work is done
+    positive = ("ripple_db", "edge_hz", "attenuation_db", "resistance_ohm", "gm_s",
+                "tolerance_ripple_db", "tolerance_attenuation_db")
+    for key in positive:
+        if not getattr(design, key) > 0:
+            raise SpecError(f"{where}: '{key}' must be positive")
+    if design.stopband_ratio <= 1:
+        raise SpecError(f"{where}: 'stopband_ratio' must be above 1")
+    if not 0 <= design.cutoff_error < 0.2:
+        raise SpecError(f"{where}: 'cutoff_error' must lie from 0 to 0.2")
+    if abs(design.gm_s * design.resistance_ohm - 1) > 1e-9:
+        raise SpecError(f"{where}: gm_s must equal 1/resistance_ohm in a gyrator ladder")
+    return design

@@ -1,0 +1,321 @@
+"""Ladder synthesis from the filter specification"""
+import json
+import math
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import element_table, figures, netlist, ngspice
+from .capacitors import CapacitorError, choose_unit
+from .ladder import from_ladder, response
+from .prototype import SynthesisError, elliptic_prototype, synthesise_ladder
+from .spec import SpecError
+
+SWEEP_END_HZ = 100e6
+PASSBAND_GAIN_DB = 20 * math.log10(0.5)
+CUTOFF_TOLERANCE = 0.002
+GAIN_TOLERANCE_DB = 0.05
+ERROR_POINTS = 7
+
+
+@dataclass
+class Synthesis:
+    design: object
+    prototype: object
+    ladder: object
+    design_edge_hz: float
+    ideal: object
+    cutoff_hz: float
+    capacitors: object
+    sizes_tried: int
+    gm_tuned: float
+    replica_unity_hz: float
+    nominal: dict
+    worst_ripple_db: float
+    worst_attenuation_db: float
+    comparison: list
+
+    @property
+    def rounded(self):
+        return self.capacitors.circuit(self.gm_tuned)
+
+
+def model_figures(circuit, design):
+    """Figures of the nodal model on grids at least as fine as the ideal AC run"""
+    f_pass, f_stop = design.edge_hz, design.stopband_hz
+    passband = np.linspace(1.0, f_pass, 5001)
+    transition = np.linspace(f_pass, f_stop, 2501)[1:]
+    stopband = np.geomspace(f_stop, SWEEP_END_HZ, 2001)
+    frequencies = np.concatenate([passband, transition, stopband[1:]])
+    gain = figures.gain_db(response(circuit, frequencies))
+    result = {
+        "ripple_db": figures.ripple_db(frequencies, gain, f_pass),
+        "atten_db": figures.attenuation_db(frequencies, gain, f_pass, f_stop, SWEEP_END_HZ),
+        "passband_gain_db": figures.passband_gain_db(frequencies, gain),
+    }
+    result["cutoff_hz"] = model_cutoff(circuit, frequencies, gain)
+    return result
+
+
+def model_cutoff(circuit, frequencies=None, gain=None):
+    """Half-power frequency of the model, refined between grid points"""
+    if frequencies is None:
+        frequencies = np.geomspace(1.0, SWEEP_END_HZ, 4001)
+        gain = figures.gain_db(response(circuit, frequencies))
+    coarse = figures.cutoff_hz(frequencies, gain)
+    level = gain[0] - figures.HALF_POWER_DB
+    index = int(np.searchsorted(frequencies, coarse))
+    low, high = frequencies[max(index - 1, 0)], frequencies[min(index, len(frequencies) - 1)]
+    if low == high:
+        return coarse
+    return brentq(lambda f: figures.gain_db(response(circuit, [f]))[0] - level, low, high, xtol=1e-3)
+
+
+def _worst_over_error(circuit, design):
+    """Worst ripple and attenuation for cutoff errors within the tolerance, ends first"""
+    delta = design.cutoff_error
+    errors = [-delta, delta] + list(np.linspace(-delta, delta, ERROR_POINTS)[1:-1])
+    ripple, attenuation = -np.inf, np.inf
+    for error in errors:
+        result = model_figures(circuit.scaled(1 + error), design)
+        ripple = max(ripple, result["ripple_db"])
+        attenuation = min(attenuation, result["atten_db"])
+        if ripple > design.tolerance_ripple_db or attenuation < design.tolerance_attenuation_db:
+            break
+    return ripple, attenuation
+
+
+def _holds(nominal, worst, design):
+    ripple, attenuation = worst
+    return (nominal["ripple_db"] <= design.ripple_db
+            and nominal["atten_db"] >= design.attenuation_db
+            and ripple <= design.tolerance_ripple_db
+            and attenuation >= design.tolerance_attenuation_db)
+
+
+def synthesise(design, log=print):
+    """Every number of the synthesis; raises SpecError before anything is written"""
+    try:
+        prototype = elliptic_prototype(design.order, design.ripple_db, design.stopband_ratio)
+    except SynthesisError as error:
+        raise SpecError(str(error)) from None
+    if prototype.stopband_db < design.attenuation_db:
+        raise SpecError(
+            f"no {design.order}th-order elliptic low-pass with {design.ripple_db:g} dB ripple reaches "
+            f"{design.attenuation_db:g} dB at a stopband ratio of {design.stopband_ratio:g} "
+            f"(it reaches {prototype.stopband_db:.2f} dB)")
+    log(f"prototype: order {design.order}, {design.ripple_db:g} dB ripple, stopband ratio "
+        f"{design.stopband_ratio:g}")
+    log(f"  minimum stopband attenuation {prototype.stopband_db:.3f} dB "
+        f"(published K_S 53.875 dB)")
+    try:
+        ladder = synthesise_ladder(prototype)
+    except SynthesisError as error:
+        raise SpecError(str(error)) from None
+    log("ladder, normalised to 1 ohm and 1 rad/s: " + ", ".join(
+        f"{name} {value:.6f}" for name, value in zip(
+            ("C1", "C2", "C3", "C4", "C5", "L1", "L2"),
+            (ladder.shunt[0], ladder.series_c[0], ladder.shunt[1], ladder.series_c[1],
+             ladder.shunt[2], ladder.series_l[0], ladder.series_l[1]))))
+
+    # design edge and the ideal capacitances
+    design_edge = design.edge_hz * (1 + design.cutoff_error)
+    ideal = from_ladder(ladder, design.resistance_ohm, design_edge)
+    cutoff = model_cutoff(ideal)
+    log(f"design edge: delta {design.cutoff_error:.1%}, edge {design_edge / 1e6:.4f} MHz, "
+        f"-3 dB at {cutoff / 1e6:.4f} MHz ({cutoff / design_edge:.4f} times the edge)")
+    unrounded = _worst_over_error(ideal, design)
+    if not _holds(model_figures(ideal, design), unrounded, design):
+        raise SpecError(
+            f"the unrounded ladder does not hold {design.tolerance_ripple_db:g} dB ripple and "
+            f"{design.tolerance_attenuation_db:g} dB attenuation for a cutoff error of "
+            f"{design.cutoff_error:.1%} (it gives {unrounded[0]:.3f} dB and {unrounded[1]:.2f} dB)")
+
+    # replica integrator: unity gain at the design edge
+    replica_farad = 1 / (2 * math.pi * design_edge * design.resistance_ohm)
+
+    def accept(capacitors):
+        circuit = capacitors.circuit(design.gm_s)
+        circuit = circuit.scaled(cutoff / model_cutoff(circuit))
+        nominal = model_figures(circuit, design)
+        if nominal["ripple_db"] > design.ripple_db or nominal["atten_db"] < design.attenuation_db:
+            return False
+        return _holds(nominal, _worst_over_error(circuit, design), design)
+
+    try:
+        capacitors, tried = choose_unit(ideal, replica_farad, design.mim, accept)
+    except CapacitorError as error:
+        raise SpecError(str(error)) from None
+    gm_tuned = design.gm_s * cutoff / model_cutoff(capacitors.circuit(design.gm_s))
+    rounded = capacitors.circuit(gm_tuned)
+    nominal = model_figures(rounded, design)
+    worst = _worst_over_error(rounded, design)
+    replica_unity = gm_tuned / (2 * math.pi * capacitors.replica_farad)
+    comparison = element_table.compare(ladder)
+    return Synthesis(design, prototype, ladder, design_edge, ideal, cutoff, capacitors, tried,
+                     gm_tuned, replica_unity, nominal, worst[0], worst[1], comparison)
+
+
+def report_capacitors(synthesis, log=print):
+    design, capacitors = synthesis.design, synthesis.capacitors
+    log(f"capacitor unit: {capacitors.side_um:.2f} um square {design.mim.device}, "
+        f"{capacitors.unit_farad * 1e15:.1f} fF, {capacitors.pitch_um:.2f} um pitch; "
+        f"{capacitors.units} units, {capacitors.area_um2:,.0f} um2 "
+        f"(least area of {synthesis.sizes_tried} sizes tried)")
+    log(f"tolerance left for cutoff errors within +/-{design.cutoff_error:.1%}: "
+        f"ripple {synthesis.worst_ripple_db:.3f} dB, {design.tolerance_ripple_db - synthesis.worst_ripple_db:.3f} dB "
+        f"under {design.tolerance_ripple_db:g} dB; attenuation {synthesis.worst_attenuation_db:.2f} dB, "
+        f"{synthesis.worst_attenuation_db - design.tolerance_attenuation_db:.2f} dB over "
+        f"{design.tolerance_attenuation_db:g} dB")
+    log(f"at the nominal cutoff: ripple {synthesis.nominal['ripple_db']:.3f} dB, "
+        f"{design.ripple_db - synthesis.nominal['ripple_db']:.3f} dB under {design.ripple_db:g} dB; "
+        f"attenuation {synthesis.nominal['atten_db']:.2f} dB, "
+        f"{synthesis.nominal['atten_db'] - design.attenuation_db:.2f} dB over {design.attenuation_db:g} dB")
+    log(f"transconductors tuned to gm = {synthesis.gm_tuned * 1e6:.3f} uS for a -3 dB frequency "
+        f"of {synthesis.cutoff_hz / 1e6:.4f} MHz")
+    log("fully differential capacitor set:")
+    for row in capacitor_rows(synthesis):
+        log(f"  {row['name']:<5} {row['kind']:<9} {row['between']:<22} {row['units']:>3} units "
+            f"{row['farad'] * 1e12:7.3f} pF  (ideal {row['ideal'] * 1e12:.3f} pF)")
+    log(f"  replica unity-gain target {synthesis.replica_unity_hz / 1e6:.4f} MHz")
+
+
+def capacitor_rows(synthesis):
+    capacitors, ideal = synthesis.capacitors, synthesis.ideal
+    rows = []
+    for k, name in netlist.NODE_NAMES.items():
+        units = capacitors.node_units[k]
+        rows.append({"name": name, "kind": "floating",
+                     "between": f"{netlist.net(k, 'p')}-{netlist.net(k, 'n')}", "units": units,
+                     "farad": units * capacitors.unit_farad, "ideal": ideal.node[k]})
+    for key, name in netlist.BRIDGE_NAMES.items():
+        units = capacitors.bridge_units[key]
+        rows.append({"name": "2" + name, "kind": "bridging",
+                     "between": f"{netlist.net(key[0], 'x')}-{netlist.net(key[1], 'x')} each half",
+                     "units": units, "farad": units * capacitors.unit_farad,
+                     "ideal": 2 * ideal.bridge[key]})
+    rows.append({"name": "C_rep", "kind": "floating", "between": "rep_outp-rep_outn",
+                 "units": capacitors.replica_units, "farad": capacitors.replica_farad,
+                 "ideal": 1 / (2 * math.pi * synthesis.design_edge_hz * synthesis.design.resistance_ohm)})
+    return rows
+
+
+def report_comparison(synthesis, log=print):
+    disagreeing = [row for row in synthesis.comparison if not row.agrees]
+    log(f"element table: {len(disagreeing)} of {len(synthesis.comparison)} entries disagree with "
+        "the published Table 2 (listed, never adjusted):")
+    for row in disagreeing:
+        log(f"  {element_table.STAGES[row.stage]:<28} {row.element:<4} published {row.printed} {row.unit}, "
+            f"Rotaxa {row.computed / element_table.SCALE[row.unit]:.6g} {row.unit} "
+            f"({element_table._percent(row.relative)})")
+
+
+def summary(synthesis):
+    design, capacitors = synthesis.design, synthesis.capacitors
+    return {
+        "generator": "python3 -m rotaxa synth",
+        "design": design.name,
+        "prototype": {"order": design.order, "ripple_db": design.ripple_db,
+                      "stopband_ratio": design.stopband_ratio,
+                      "stopband_db": synthesis.prototype.stopband_db},
+        "ladder": {"shunt": synthesis.ladder.shunt, "series_l": synthesis.ladder.series_l,
+                   "series_c": synthesis.ladder.series_c, "load": synthesis.ladder.load,
+                   "zeros": synthesis.ladder.zero_frequencies},
+        "edge_hz": design.edge_hz,
+        "cutoff_error": design.cutoff_error,
+        "design_edge_hz": synthesis.design_edge_hz,
+        "cutoff_hz": synthesis.cutoff_hz,
+        "gm_s": design.gm_s,
+        "gm_tuned_s": synthesis.gm_tuned,
+        "unit": {"device": design.mim.device, "side_um": capacitors.side_um,
+                 "farad": capacitors.unit_farad, "pitch_um": capacitors.pitch_um,
+                 "units": capacitors.units, "area_um2": capacitors.area_um2},
+        "capacitors": capacitor_rows(synthesis),
+        "replica": {"units": capacitors.replica_units, "farad": capacitors.replica_farad,
+                    "unity_gain_hz": synthesis.replica_unity_hz},
+        "model": {"nominal": synthesis.nominal, "worst_ripple_db": synthesis.worst_ripple_db,
+                  "worst_atten_db": synthesis.worst_attenuation_db},
+    }
+
+
+def ideal_limits(synthesis):
+    design = synthesis.design
+    return {
+        "ripple_db": (None, design.ripple_db),
+        "atten_db": (design.attenuation_db, None),
+        "cutoff_hz": (synthesis.cutoff_hz * (1 - CUTOFF_TOLERANCE), synthesis.cutoff_hz * (1 + CUTOFF_TOLERANCE)),
+        "passband_gain_db": (PASSBAND_GAIN_DB - GAIN_TOLERANCE_DB, PASSBAND_GAIN_DB + GAIN_TOLERANCE_DB),
+    }
+
+
+def write_ideal(folder, name, circuit, source, f_pass, f_stop, pole_hz=0.0, output_conductance=0.0):
+    """Ideal netlist and its AC deck in one run folder"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_name = f"{name}_ideal.spice"
+    (folder / netlist_name).write_text(netlist.ideal_ladder(name, circuit, source, pole_hz,
+                                                            output_conductance))
+    deck = netlist.render("ideal_ac.sp.j2", name=name, netlist=netlist_name,
+                          pass_points=int(round(f_pass / 1e3)) + 1, f_low=1, f_pass=f"{f_pass:.9g}",
+                          transition_points=int(round((f_stop - f_pass) / 1e3)) + 1,
+                          f_stop=f"{f_stop:.9g}", f_end=f"{SWEEP_END_HZ:.9g}")
+    (folder / "ideal_ac.sp").write_text(deck)
+    return folder / "ideal_ac.sp"
+
+
+def measure_ideal(folder, f_pass, f_stop):
+    """Figures of an ideal AC run from the files its deck wrote"""
+    folder = Path(folder)
+    sweeps = [figures.read_wrdata(folder / f"ac_{part}.txt")
+              for part in ("pass", "transition", "stop")]
+    frequencies, values = figures.join_sweeps(sweeps)
+    gain = figures.gain_db(values)
+    return {
+        "ripple_db": figures.ripple_db(frequencies, gain, f_pass),
+        "atten_db": figures.attenuation_db(frequencies, gain, f_pass, f_stop, SWEEP_END_HZ),
+        "cutoff_hz": figures.cutoff_hz(frequencies, gain),
+        "passband_gain_db": figures.passband_gain_db(frequencies, gain),
+    }
+
+
+def run_ideal(folder, name, circuit, source, f_pass, f_stop, pole_hz=0.0, output_conductance=0.0):
+    deck = write_ideal(folder, name, circuit, source, f_pass, f_stop, pole_hz, output_conductance)
+    for stale in Path(folder).glob("ac_*.txt"):
+        stale.unlink()
+    ngspice.run(deck, folder)
+    return measure_ideal(folder, f_pass, f_stop)
+
+
+def write(synthesis, folder, source):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "synth.json").write_text(json.dumps(summary(synthesis), indent=2, default=float) + "\n")
+    (folder / "element_table.md").write_text(
+        element_table.render(synthesis.comparison, synthesis.prototype.stopband_db))
+    name = synthesis.design.name
+    (folder / f"{name}_ideal.spice").write_text(
+        netlist.ideal_ladder(name, synthesis.rounded, source))
+
+
+def run(design, folder, source, log=print):
+    """Synthesise, write build/synth/NAME, run and judge the ideal AC sweep"""
+    synthesis = synthesise(design, log)
+    report_capacitors(synthesis, log)
+    report_comparison(synthesis, log)
+    write(synthesis, folder, source)
+    log(f"wrote {folder}")
+    log("ideal AC run in ngspice")
+    measured = run_ideal(Path(folder) / "ac", design.name, synthesis.rounded, source,
+                         design.edge_hz, design.stopband_hz)
+    rows = figures.judge(measured, ideal_limits(synthesis))
+    for name, value, low, high, held in rows:
+        bound = " and ".join(part for part in (
+            f">= {low:.6g}" if low is not None else "", f"<= {high:.6g}" if high is not None else "") if part)
+        log(f"  {name:<17} {value:.6g}  ({bound})  {'met' if held else 'MISSED'}")
+    (Path(folder) / "ideal_ac.json").write_text(json.dumps(measured, indent=2) + "\n")
+    return synthesis, measured, all(row[-1] for row in rows)
