@@ -178,7 +178,7 @@ def report_capacitors(synthesis, log=print):
         f"of {synthesis.cutoff_hz / 1e6:.4f} MHz")
     log("fully differential capacitor set:")
     for row in capacitor_rows(synthesis):
-        log(f"  {row['name']:<5} {row['kind']:<9} {row['between']:<22} {row['units']:>3} units "
+        log(f"  {row['name']:<5} {row['kind']:<9} {row['between']:<24} {row['units']:>3} units "
             f"{row['farad'] * 1e12:7.3f} pF  (ideal {row['ideal'] * 1e12:.3f} pF)")
     log(f"  replica unity-gain target {synthesis.replica_unity_hz / 1e6:.4f} MHz")
 
@@ -194,7 +194,8 @@ def capacitor_rows(synthesis):
     for key, name in netlist.BRIDGE_NAMES.items():
         units = capacitors.bridge_units[key]
         rows.append({"name": "2" + name, "kind": "bridging",
-                     "between": f"{netlist.net(key[0], 'x')}-{netlist.net(key[1], 'x')} each half",
+                     "between": f"{netlist.net(key[0], 'p')}-{netlist.net(key[1], 'p')}, "
+                                f"{netlist.net(key[0], 'n')}-{netlist.net(key[1], 'n')}",
                      "units": units, "farad": units * capacitors.unit_farad,
                      "ideal": 2 * ideal.bridge[key]})
     rows.append({"name": "C_rep", "kind": "floating", "between": "rep_outp-rep_outn",

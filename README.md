@@ -1,0 +1,73 @@
+# Rotaxa
+
+Rotaxa turns a continuous-time filter specification into a sized, laid-out and extracted gm-C block on sky130A, built from nfet_01v8, pfet_01v8 and cap_mim_m3_1 devices, and spends the least area that the figures allow. Its first block is the channel-select filter of a direct-conversion receiver, a fully differential 5th-order elliptic low-pass with 1 dB ripple, a 2.5 MHz edge and 40 dB of attenuation at 3.75 MHz. The filter is a gyrator simulation of a doubly terminated LC ladder at 20 kOhm (gm = 50 uS).
+
+## Setting up
+
+On a fresh machine, run these two commands from the repository's root:
+
+```
+make
+make test
+```
+
+`make` installs the Python packages that Rotaxa imports (numpy, scipy, jinja2 and pytest, listed in requirements.txt) and builds the default design, designs/lpf5.toml. `make test` runs the tests and then the sign-off.
+
+Rotaxa also needs these tools on PATH. They are not installed by `make`:
+
+| Tool | Used for |
+|---|---|
+| ngspice | every simulation |
+| signoff | the project's sign-off, configured in signoff/lpf5.toml |
+
+The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which holds every row of the specification that is not met or not built yet.
+
+## Synthesising a filter
+
+A filter is specified in a TOML file under designs/. The channel-select filter reads:
+
+| Key | Value | Meaning |
+|---|---|---|
+| kit | sky130A | process kit whose MIM data the synthesis uses |
+| filter.order | 5 | elliptic order (the ladder synthesis handles 5) |
+| filter.ripple_db | 1.0 | prototype ripple, and the ideal run's ripple limit |
+| filter.edge_hz | 2.5e6 | ripple-band edge |
+| filter.stopband_ratio | 1.5 | stopband edge over ripple-band edge |
+| filter.attenuation_db | 40 | minimum attenuation from the stopband edge |
+| filter.resistance_ohm, filter.gm_s | 20e3, 50e-6 | ladder termination and transconductance |
+| tolerance.cutoff_error | 0.03 | cutoff error that the design edge absorbs (delta) |
+| tolerance.ripple_db, tolerance.attenuation_db | 1.08, 41.0 | figures that the rounded ideal ladder keeps within that error |
+
+Run the synthesis with
+
+```
+python3 -m rotaxa synth designs/lpf5.toml
+```
+
+It computes the elliptic prototype with scipy.signal, synthesises the doubly terminated ladder from the transfer function by zero shifting, places the design edge delta above the specified edge, and chooses the MIM unit. Every capacitor is rounded to whole units (floating capacitors to an even count, for two halves of opposite plate orientation), and the unit with the least total array area is taken among those whose rounded ladder keeps the ideal figures at the nominal cutoff and the tolerance figures for any cutoff error within plus or minus delta. The transconductors are then tuned so that the rounded ladder's -3 dB frequency is the unrounded one, which sets the replica's unity-gain target.
+
+The step writes build/synth/lpf5/:
+
+| File | Contents |
+|---|---|
+| synth.json | prototype, ladder, design edge, unit, capacitor set, replica target, model figures |
+| lpf5_ideal.spice | the ladder with the eleven transconductors as ideal voltage-controlled current sources |
+| element_table.md | comparison with the published element table |
+| ac/ | the ideal AC run (deck, ngspice output and log) |
+| ideal_ac.json | the four figures of that run |
+
+The ideal AC run must meet four figures, measured by Rotaxa from the ngspice output: ripple of at most filter.ripple_db from DC to the edge (the edge itself is in the sweep), attenuation of at least filter.attenuation_db from the stopband edge to 100 MHz against the passband maximum, the -3 dB frequency within 0.2% of the synthesised value, and the -6.02 dB passband gain of the double termination. The command exits with 1 when a figure is missed and with 2, writing nothing, when the specification is wrong or cannot be met.
+
+The comparison with "The Design of A CMOS Gm-C Lowpass Filter with Variable Cutoff Frequency for Direct Conversion Receiver", Table 2, is committed as doc/element_table.md and is rewritten by `make element-table`.
+
+## Repository
+
+| Folder | Contains |
+|---|---|
+| designs/ | filter specifications |
+| rotaxa/ | the tool: specification reading, prototype and ladder synthesis, capacitor rounding, netlisting, measurement |
+| rotaxa/templates/ | Jinja2 netlist and deck templates |
+| rotaxa/kits/ | the process data that the synthesis uses |
+| signoff/ | lpf5.toml, the locked lpf5.limits.toml and the pending list |
+| tests/ | pytest, with cases/ (inputs written for the tests) and fixtures/ (files from elsewhere) |
+| doc/ | the filter's description, the design review table and the element table |
