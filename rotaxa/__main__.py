@@ -1,14 +1,16 @@
 """Rotaxa command line"""
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
 
-from . import element_table, synth
+from . import cells, element_table, layout, sizing, synth
+from .kits import characterise as kit_data
 from .prototype import elliptic_prototype, synthesise_ladder
 from .figures import MeasurementError
 from .ngspice import SimulationError
-from .spec import SpecError, load_design
+from .spec import SpecError, load_design, read_document
 
 
 def _synth(arguments):
@@ -20,6 +22,38 @@ def _synth(arguments):
     print(f"ideal AC run: {'all four figures met' if met else 'FIGURES MISSED'} "
           f"({time.monotonic() - started:.1f} s)")
     return 0 if met else 1
+
+
+def _sized(path):
+    design = load_design(path)
+    targets = sizing.load_targets(read_document(path), str(path))
+    table = kit_data.load(design.kit)
+    return design, table, sizing.size(table, targets)
+
+
+def _size(arguments):
+    started = time.monotonic()
+    print(f"rotaxa size: {arguments.design}")
+    _, table, result = _sized(arguments.design)
+    for note in result.notes:
+        print(f"  {note}")
+    build = Path(arguments.build)
+    (build / "size").mkdir(parents=True, exist_ok=True)
+    (build / "size" / "sizing.json").write_text(json.dumps(sizing.summary(result), indent=2) + "\n")
+    _, failures = cells.check(result, table, build, arguments.design, corners=("tt", "ss", "ff"))
+    print(f"wrote {build / 'netlist'} and {build / 'size'} in {time.monotonic() - started:.1f} s")
+    if failures:
+        print(f"rotaxa size: {len(failures)} devices off their prediction or out of region", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _layout(arguments):
+    _, _, result = _sized(arguments.design)
+    for cell in (result.ota, result.bias):
+        gds = layout.build_layout(cells.layout_description(cell), Path(arguments.build) / "layout")
+        print(f"wrote {gds}")
+    return 0
 
 
 def _element_table(arguments):
@@ -40,6 +74,14 @@ def main(argv=None):
     command.add_argument("design")
     command.add_argument("--build", default="build")
     command.set_defaults(handler=_synth)
+    command = commands.add_parser("size", help="size gm_ota and gm_bias and check their operating point")
+    command.add_argument("design")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=_size)
+    command = commands.add_parser("layout", help="lay out gm_ota and gm_bias with Magic")
+    command.add_argument("design")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=_layout)
     command = commands.add_parser("element-table", help="write the comparison with the published table")
     command.add_argument("design")
     command.add_argument("output")
@@ -50,8 +92,8 @@ def main(argv=None):
     except SpecError as error:
         print(f"rotaxa: error: {error}", file=sys.stderr)
         return 2
-    except (SimulationError, MeasurementError) as error:
-        print(f"rotaxa: simulation failed: {error}", file=sys.stderr)
+    except (SimulationError, MeasurementError, layout.LayoutError, kit_data.KitError) as error:
+        print(f"rotaxa: failed: {error}", file=sys.stderr)
         return 1
 
 

@@ -23,7 +23,8 @@ def run(deck, folder, hang_seconds=600):
         raise SimulationError(f"{deck}: ngspice did not finish") from None
     log = result.stdout + result.stderr
     (folder / (Path(deck).stem + ".log")).write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().lstrip().startswith("error")]
+    errors = [line for line in log.splitlines()
+              if line.lower().lstrip().startswith(("error", "fatal")) or "aborted" in line.lower()]
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise SimulationError(f"{deck}: ngspice failed ({detail})")

@@ -70,14 +70,22 @@ def _table(document, key, where):
     return document[key]
 
 
+def known_kits():
+    return sorted(path.stem for path in KITS.glob("*.toml") if not path.stem.endswith("_devices"))
+
+
 def load_kit(name, where="kit"):
-    if not isinstance(name, str) or not (KITS / f"{name}.toml").is_file():
-        known = ", ".join(sorted(path.stem for path in KITS.glob("*.toml")))
+    if not isinstance(name, str) or name not in known_kits():
+        known = ", ".join(known_kits())
         raise SpecError(f"{where}: unknown kit '{name}' (Rotaxa has data for: {known})")
     data = _read_toml(KITS / f"{name}.toml")
     mim = data["mim"]
     return Mim(mim["device"], mim["farad_per_um2"], mim["edge_growth_um"],
                mim["min_side_um"], mim["gap_um"], mim["grid_um"])
+
+
+def read_document(path):
+    return _read_toml(path)
 
 
 def load_design(path):
