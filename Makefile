@@ -2,16 +2,24 @@
 PYTHON ?= python3
 DESIGN ?= designs/lpf5.toml
 
-.PHONY: all install synth element-table test pytest signoff clean
+.PHONY: all install build synth size layout element-table test pytest signoff clean
 
-all: install synth
+all: install build
 
 # install the packages that Rotaxa imports
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
+build: synth size layout
+
 synth:
 	$(PYTHON) -m rotaxa synth $(DESIGN)
+
+size:
+	$(PYTHON) -m rotaxa size $(DESIGN)
+
+layout:
+	$(PYTHON) -m rotaxa layout $(DESIGN)
 
 element-table:
 	$(PYTHON) -m rotaxa element-table $(DESIGN) doc/element_table.md

@@ -1,23 +1,37 @@
-* gm_ota vtune bisection to gm_target
+* gm_ota characterisation at the vtune that gives gm_target
 xbias vbn vbnc vbpc vcm vdd 0 gm_bias
-xdut inp inn outp outn vtune vcm vbn vbnc vbpc vdd 0 gm_ota
 vdd vdd 0 {vdd}
 vtune vtune 0 0.9
 * the target as a node voltage, read once in the control block
 vtarget target 0 {gm_target}
-
-* inputs at vcm with a unit differential test signal
-einp inp sp vcm 0 1
-einn inn sn vcm 0 1
-vsp sp 0 dc 0 ac 0.5
-vsn sn 0 dc 0 ac 0.5 180
-
-* outputs free at DC and shorted to vcm above a few hertz
 ecm cmb 0 vcm 0 1
-cop outp op 1
-vop op cmb 0
-con outn on 1
-von on cmb 0
+
+* xa: gm, its phase and the cell current, outputs shorted to vcm above a few hertz
+xa ina inb oa ob vtune vcm vbn vbnc vbpc vdda 0 gm_ota
+vdda vdda 0 {vdd}
+eina ina sa vcm 0 1
+einb inb sb vcm 0 1
+vsa sa 0 dc 0 ac 0.5
+vsb sb 0 dc 0 ac 0.5 180
+coa oa va 1
+voa va cmb 0
+cob ob vb 1
+vob vb cmb 0
+
+* xr: differential output resistance, inputs at vcm and outputs driven through large capacitors
+xr vcm vcm ra rb vtune vcm vbn vbnc vbpc vdd 0 gm_ota
+cra ra rda 1
+vra rda cmb dc 0 ac 0.5
+crb rb rdb 1
+vrb rdb cmb dc 0 ac 0.5 180
+
+* xl: large-signal gm, outputs held at vcm and a swept differential input
+xl inl inm ol om vtune vcm vbn vbnc vbpc vdd 0 gm_ota
+vdiff diff 0 0
+einl inl cmb diff 0 0.5
+einm inm cmb diff 0 -0.5
+vol ol cmb 0
+vom om cmb 0
 
 .control
 set num_threads=1
@@ -27,71 +41,118 @@ let vlow = -0.3
 let vhigh = 2.1
 let vt = 0
 let gm = 0
+let previous = 0
 let offset = 0
 let failed = 0
+let rising = 1
 let step = 0
 let steps = 14
+let phase = 0
+let rout = 0
+let spread = 0
+let icell = 0
+let opposite = 0
 
 op
 let const.target = v(target)
 
-* check the mode and the bracket at both ends of the window
+* sweep the whole window in 50 mV steps: mode, and gm never falling by more than 1e-4 of the target
+let const.vt = const.vlow
+while const.vt < const.vhigh + 0.025
+  alter vtune dc = $&const.vt
+  op
+  let const.offset = abs((v(oa) + v(ob)) / 2 - v(vcm))
+  if const.offset > 0.05
+    let const.failed = 1
+    let const.rising = 0
+  end
+  ac lin 1 1e4 1e4
+  let const.gm = real((i(voa) - i(vob)) / 2)
+  if const.gm < const.previous - const.target * 1e-4
+    let const.rising = 0
+  end
+  let const.previous = const.gm
+  let const.vt = const.vt + 0.05
+end
+echo "gm_monotonic = $&const.rising"
+
+* bracket, then bisect in a fixed number of steps, checking the mode at each
 let const.vt = const.vlow
 alter vtune dc = $&const.vt
-op
-let const.offset = abs((v(outp) + v(outn)) / 2 - v(vcm))
-if const.offset > 0.05
-  let const.failed = 1
-end
 ac lin 1 1e4 1e4
-let const.gm = real((i(vop) - i(von)) / 2)
-if const.gm >= const.target
+if real((i(voa) - i(vob)) / 2) >= const.target
   let const.failed = 1
 end
 let const.vt = const.vhigh
 alter vtune dc = $&const.vt
-op
-let const.offset = abs((v(outp) + v(outn)) / 2 - v(vcm))
-if const.offset > 0.05
-  let const.failed = 1
-end
 ac lin 1 1e4 1e4
-let const.gm = real((i(vop) - i(von)) / 2)
-if const.gm <= const.target
+if real((i(voa) - i(vob)) / 2) <= const.target
   let const.failed = 1
 end
-
-* bisect in a fixed number of steps, checking the mode at each
 while const.step < const.steps
-  if const.failed = 0
-    let const.vt = (const.vlow + const.vhigh) / 2
-    alter vtune dc = $&const.vt
-    op
-    let const.offset = abs((v(outp) + v(outn)) / 2 - v(vcm))
-    if const.offset > 0.05
-      let const.failed = 1
-    end
-    ac lin 1 1e4 1e4
-    let const.gm = real((i(vop) - i(von)) / 2)
-    if const.gm < const.target
-      let const.vlow = const.vt
-    else
-      let const.vhigh = const.vt
-    end
+  let const.vt = (const.vlow + const.vhigh) / 2
+  alter vtune dc = $&const.vt
+  op
+  let const.offset = abs((v(oa) + v(ob)) / 2 - v(vcm))
+  if const.offset > 0.05
+    let const.failed = 1
+  end
+  ac lin 1 1e4 1e4
+  if real((i(voa) - i(vob)) / 2) < const.target
+    let const.vlow = const.vt
+  else
+    let const.vhigh = const.vt
   end
   let const.step = const.step + 1
 end
 
-* print figures only for a search that stayed in mode and bracketed its target
+* cell current over the control range, 0 V to 1.8 V
+dc vtune 0 1.8 0.05
+let const.icell = vecmax(abs(i(vdda))) * 1e6
+
+* figures at the tuned point
 if const.failed = 0
   let const.vt = (const.vlow + const.vhigh) / 2
   alter vtune dc = $&const.vt
   ac lin 1 1e4 1e4
-  let const.gm = real((i(vop) - i(von)) / 2) * 1e6
+  let const.gm = real((i(voa) - i(vob)) / 2)
+  let const.rout = abs(real(1 / ((i(vra) - i(vrb)) / 2)))
+  ac lin 1 2.5e6 2.5e6
+  let const.phase = abs(ph((i(voa) - i(vob)) / 2) + 1 / (const.gm * const.rout)) * 180 / pi
+  * sweep 10 mV past each end so the derivative is central over +/-100 mV
+  dc vdiff -0.11 0.11 0.005
+  let current = (i(vol) - i(vom)) / 2
+  let slope = deriv(current)
+  let inside = slope[2,42]
+  let const.spread = vecmax(abs(inside / slope[22] - 1)) * 100
+  let gm_us = const.gm * 1e6
+  let rout_mohm = const.rout / 1e6
   echo "vtune_v = $&const.vt"
-  echo "gm_us = $&const.gm"
+  echo "gm_us = $&gm_us"
+  echo "phase_err_deg = $&const.phase"
+  echo "rout_mohm = $&rout_mohm"
+  echo "gm_dev_pct = $&const.spread"
+  echo "icell_ua = $&const.icell"
 else
   echo "ota: the search left the operating mode or did not bracket gm_target"
+end
+
+* saturation margins with the swing applied, read by benches/saturation.py
+set width=400
+set tuned = "$&const.vt"
+foreach end $tuned 0 1.8
+  alter vtune dc = $end
+  foreach input 0.1 -0.1
+    foreach output 0.05 -0.05
+      let const.opposite = 0 - $output
+      alter vdiff dc = $input
+      alter vol dc = $output
+      alter vom dc = $&const.opposite
+      op
+      echo "swing case vtune $end input $input output $output"
+      show m : vds vdsat id
+    end
+  end
 end
 .endc
 .end

@@ -60,6 +60,8 @@ RING_MARGIN = 170
 CHANNEL_MIN = 540
 PAD_HALF = 160
 VIA_HALF = 130
+# Magic spaces via1 by the drawn contact, which is the 0.17 um cut spacing less a 55 nm border on each side.
+VIA_SPACE = 60
 TRACK_END = 40
 TRUNK_END = 30
 STUB_OVERLAP = 100
@@ -716,6 +718,17 @@ def _draw_stubs(plan):
                   stub.x + VIA_HALF, stub.row.diffusion_bottom + STUB_OVERLAP)
 
 
+def _via_groups(positions):
+    """First and last centre of each run of vias too close to stand apart"""
+    groups = []
+    for x in sorted(positions):
+        if groups and x - groups[-1][1] < 2 * VIA_HALF + VIA_SPACE:
+            groups[-1][1] = x
+        else:
+            groups.append([x, x])
+    return groups
+
+
 def _draw_tracks(plan, ring_left, ring_right):
     for channel in plan.channels:
         for segment in channel.segments:
@@ -731,8 +744,8 @@ def _draw_tracks(plan, ring_left, ring_right):
             bottom, top = segment.bottom, segment.bottom + TRACK
             _rect(plan, "m2", segment.vias[0] - VIA_HALF - TRACK_END, bottom,
                   segment.vias[-1] + VIA_HALF + TRACK_END, top)
-            for x in segment.vias:
-                _rect(plan, "via1", x - VIA_HALF, bottom, x + VIA_HALF, top)
+            for left, right in _via_groups(segment.vias):
+                _rect(plan, "via1", left - VIA_HALF, bottom, right + VIA_HALF, top)
             # widen metal1 across each via, bridging pads too close to keep apart
             for x in pads:
                 _rect(plan, "m1", x - PAD_HALF, bottom, x + PAD_HALF, top)
@@ -764,6 +777,22 @@ def _draw_labels(plan):
         else:
             raise LayoutError(f"{plan.name}: port {port} reaches no metal to carry its label")
         plan.labels.append((port, index) + box)
+
+
+def _check_vias(plan):
+    """Refuse via1 contacts that neither merge nor keep Magic's spacing"""
+    vias = sorted(box for layer, *box in plan.rectangles if layer == "via1")
+    for index, (x1, y1, x2, y2) in enumerate(vias):
+        for other in vias[index + 1:]:
+            if other[0] >= x2 + VIA_SPACE:
+                break
+            gap_x = max(0, other[0] - x2)
+            gap_y = max(0, other[1] - y2, y1 - other[3])
+            # Contacts that meet only at a corner do not merge into one.
+            corner = other[0] == x2 and (other[1] == y2 or other[3] == y1)
+            if corner or 0 < max(gap_x, gap_y) < VIA_SPACE:
+                _fail(plan.name, f"via1 at ({_um(x1)}, {_um(y1)}) and ({_um(other[0])}, "
+                                 f"{_um(other[1])}) are under {VIA_SPACE / 1000} um apart")
 
 
 def _draw(cell, devices, substrate, well, tapped):
@@ -806,6 +835,7 @@ def _draw(cell, devices, substrate, well, tapped):
     _draw_tracks(plan, ring_left, ring_right)
     _draw_trunks(plan)
     _draw_labels(plan)
+    _check_vias(plan)
     return plan
 
 

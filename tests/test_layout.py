@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from rotaxa.layout import LayoutError, layout_script, plan_layout, run_magic, write_layout_script
+from rotaxa.layout import (VIA_HALF, VIA_SPACE, LayoutError, layout_script, plan_layout, run_magic,
+                           write_layout_script)
 
 # placeholder sizes until the sizing step supplies its own
 GM_OTA = {
@@ -56,6 +57,17 @@ GM_BIAS = {
     ],
     "rows": [["m5", "m1", "m2", "m6"], ["m7", "m3", "m4", "m8"]],
     "matched": [("m1", "m2"), ("m3", "m4")],
+}
+
+# The gate of m1 and the drain strip of m2 (both net a) reach one track 0.295 um apart.
+VIA_PAIR = {
+    "name": "via_pair",
+    "ports": ["a", "b", "x", "vss"],
+    "devices": [
+        ("m1", "nfet_01v8", 1.0, 0.3, 1, "x", "a", "vss", "vss"),
+        ("m2", "nfet_01v8", 1.0, 0.3, 1, "a", "b", "vss", "vss"),
+    ],
+    "rows": [["m1"], ["m2"]],
 }
 
 
@@ -158,3 +170,31 @@ def test_rings_and_dummies_are_drawn():
         if unit.name.startswith("xdummy"):
             assert set(unit.strips) == {"vss"} and unit.gate == "vss"
     print(f"first row: {' '.join(first_row)}")
+
+
+def _gap(first, second):
+    return max(second[0] - first[2], first[0] - second[2], second[1] - first[3], first[1] - second[3])
+
+
+def test_close_vias_share_one_contact(monkeypatch):
+    plan = plan_layout(VIA_PAIR)
+    stubs = sorted(stub.x for channel in plan.channels for segment in channel.segments
+                   if segment.net == "a" for stub in segment.stubs)
+    assert len(stubs) == 2 and 2 * VIA_HALF < stubs[1] - stubs[0] < 2 * VIA_HALF + VIA_SPACE
+    print(f"net a meets its track at {stubs} nm, {stubs[1] - stubs[0]} nm apart")
+
+    # one contact across both stubs
+    vias = [tuple(box) for layer, *box in plan.rectangles if layer == "via1"]
+    assert any(box[0] <= stubs[0] - VIA_HALF and box[2] >= stubs[1] + VIA_HALF for box in vias)
+
+    # spacing between contacts
+    closest = min(_gap(first, second) for index, first in enumerate(vias) for second in vias[index + 1:])
+    print(f"{len(vias)} via1 contacts, closest {closest} nm apart, limit {VIA_SPACE} nm "
+          f"(0.17 um between cuts)")
+    assert closest >= VIA_SPACE
+
+    # check the writer refuses one contact per stub
+    monkeypatch.setattr("rotaxa.layout._via_groups", lambda positions: [[x, x] for x in sorted(positions)])
+    print("drawing one contact per stub must be refused")
+    with pytest.raises(LayoutError, match=f"under {VIA_SPACE / 1000} um apart"):
+        plan_layout(VIA_PAIR)

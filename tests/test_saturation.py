@@ -1,0 +1,64 @@
+"""Saturation margin reader of the ota bench"""
+import sys
+
+import pytest
+
+NETLIST = """* gm_ota extracted
+.subckt gm_ota inp inn outp outn vtune vcm vbn vbnc vbpc vdd vss
+X0 fn inp sp vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X1 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X2 sp vtune sn vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X3 vdd sp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+X4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends gm_ota
+"""
+
+
+def log(margins, extra=""):
+    """A show table of two cases; margins maps device to (vds, vdsat) per case"""
+    text = ""
+    for case, values in enumerate(margins):
+        names = " ".join(f"m.xl.{name}.msky130_fd_p" for name in values)
+        text += f"swing case {case}\n device {names}\n"
+        text += "  vds " + " ".join(f"{vds:g}" for vds, _ in values.values()) + "\n"
+        text += "  vdsat " + " ".join(f"{vdsat:g}" for _, vdsat in values.values()) + "\n"
+    return text + extra
+
+
+@pytest.fixture(scope="module")
+def saturation(root):
+    sys.path.insert(0, str(root / "benches"))
+    import saturation
+    return saturation
+
+
+BASE = {"x0": (0.5, 0.1), "x1": (0.3, 0.2), "x2": (0.0, 0.3), "x3": (0.0, 0.4), "x4": (0.0, 0.2)}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_margin_in_either_case(saturation, order):
+    low = dict(BASE, x1=(0.25, 0.2))
+    cases = [BASE, low] if order else [low, BASE]
+    margin, label, device = saturation.worst_margin(log(cases), NETLIST)
+    print(f"least margin {margin * 1e3:.0f} mV at {device} in case {label}")
+    assert margin == pytest.approx(0.05) and device == "x1" and label == ("1" if order else "0")
+
+
+def test_range_device_capacitor_and_dummy_are_left_out(saturation):
+    assert set(saturation.devices_meant_saturated(NETLIST)) == {"x0", "x1"}
+
+
+def test_pmos_margin_uses_the_magnitude(saturation):
+    margin, _, _ = saturation.worst_margin(log([dict(BASE, x0=(-0.5, 0.1))]), NETLIST)
+    assert margin == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("text", [
+    "no tables at all\n",
+    log([{"x0": (0.5, 0.1)}]),
+    log([BASE]).replace("0.3 ", "0.3x ", 1),
+    log([BASE]).replace("  vdsat 0.1 0.2 0.3 0.4 0.2\n", "  vdsat 0.1 0.2\n"),
+])
+def test_missing_or_garbled_tables_fail(saturation, text):
+    with pytest.raises(saturation.MarginError):
+        saturation.worst_margin(text, NETLIST)
