@@ -3,7 +3,7 @@ Design review table
 
 Each finding of the design review of the filter plan has a row here, with the case that fails, its severity, the fix, and the test or run that covers it. Row 9 is a case from a second review of the plan. A row is marked as covered now only where the named test or run exists and passes; otherwise it names the part that will cover it.
 
-The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/test_ideal_ac.py tests/test_replica_offset.py``, run on the ideal ladder in ngspice.
+The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/test_ideal_ac.py tests/test_replica_offset.py``, run on the ideal ladder in ngspice. The cell figures come from ``signoff run signoff/lpf5.toml`` on the extracted gm_ota and gm_bias, and from ``python3 -m rotaxa sweep designs/lpf5.toml doc/vtune_sweep.md``.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +19,8 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - A non-dominant pole of 100 MHz per cell gives 4.7 dB of ripple after retuning, 300 MHz gives 2.0 dB and 1 GHz gives 1.3 dB.
      - high
      - Net phase error of gm at most 0.1 degree at 2.5 MHz at every corner, counting the lead of finite output resistance, with phase-lead compensation.
-     - ``test_one_pole_per_cell_after_retuning`` puts one pole in every ideal cell, retunes the -3 dB point in four fixed steps and reads 4.71, 2.02 and 1.29 dB. The characterisation bench's phase at every corner and the extracted ac bench at ss come with the transconductor and the filter benches.
-     - Covered now on the ideal netlist. The cell and filter parts are not built yet.
+     - ``test_one_pole_per_cell_after_retuning`` puts one pole in every ideal cell, retunes the -3 dB point in four fixed steps and reads 4.71, 2.02 and 1.29 dB. The ota bench prints the net phase error of gm at 2.5 MHz at every corner on the extracted cell (row gm_phase_error): 0.277, 1.135 and 0.437 degrees at tt, ss and ff. The extracted ac bench at ss comes with the filter benches.
+     - Covered now on the ideal netlist and at cell level. The row is not met and is pending; the filter part is not built yet.
    * - 2
      - Halving C4 is tuned away when the bench retunes the filter's own -3 dB point (39.6 dB on the ideal ladder).
      - high
@@ -31,20 +31,20 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - With gm tuned by current alone, the ss corner with high capacitance needs 1.7 times the tt current, which breaks the 1.0 mA row.
      - high
      - Bias current clamped, range carried by the triode device at constant current, 40 uA per cell with CMFB.
-     - The sizing report's current table and idd_ma of the ac bench at every corner.
-     - Not built yet (transconductor and bias cell).
+     - The cell current is flat over tuning (the vtune sweep reads 43.8 uA at every step at tt). The ota bench's cell current row reads 43.8, 29.1 and 68.4 uA at tt, ss and ff, above 40 uA at tt and ff because the MOS-only reference spreads 2.3 times (row 10). idd_ma of the ac bench comes with the filter benches.
+     - Covered now at cell level: flat over tuning, but the 40 uA row is not met and is pending.
    * - 4
      - The 320 mV linear range needs about 115 uA per cell, and the common-mode window at ss, 1.62 V, is closed by 62 mV.
      - high
      - Swing sized from the THD condition (100 mV differential, 200 mV at G_in), PMOS at 0.5 uA per square or less, vcm centred in the window at each corner.
-     - The operating-point bench at ss, 1.62 V, with the swing applied, at the tuned point and both tune ends.
-     - Not built yet (transconductor and bias cell).
+     - The sizing computes the window at every corner and crossing and places vcm inside it (1.065 V at ss in 0.905 to 1.134 V). The ota bench prints the least saturation margin with 100 mV differential input and 50 mV output swing at the tuned point and at vtune 0 V and 1.8 V (row gm_saturation_margin): 13.2 mV at ss, least at the input pair at vtune 1.8 V, where gm is highest.
+     - Covered now at cell level. The 50 mV row is not met and is pending.
    * - 5
      - The bisection window crosses dead and collapsed regions, so a search can fail or find a wrong root, and a start-up compared with a railed DC solution passes.
      - high
      - Tuning monotonic and in mode over -0.3 V to 2.1 V, every search step checks the operating mode, hold = 0 where a sample cannot tune, start-up judged against absolute levels.
-     - A vtune sweep from -0.3 V to 2.1 V at tt, ss, ff and the crossings, and a unit test of the search with a planted dip and a failed measure.
-     - Not built yet (bias cell and benches).
+     - The vtune sweep from -0.3 V to 2.1 V in 50 mV steps at tt, ss, ff, ss at -40 C and ff at 125 C with 1.62 V is monotonic and in mode everywhere. The ota bench checks the output common mode at every step of its 14-step bisection and prints no figure when the search leaves the mode or does not bracket its target; ``tests/test_ota_bench.py`` runs the bench on stand-in cells with a planted dip, an unreachable target and a common mode that leaves its window. The mc bench's hold = 0 and the start-up bench come with the filter benches.
+     - Covered now at cell level. The filter part is not built yet.
    * - 6
      - The ripple sweep misses f_pass, so a lossy filter with a true ripple of 1.53 dB reads 1.2 to 1.3 dB and passes.
      - medium
@@ -69,3 +69,9 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - The replica bench closes slow DC feedback from each replica output to the opposite input (1 GOhm) and AC-couples the test signal (1 nF). Every search step checks the replica's output offset and common mode.
      - ``tests/cases/replica_offset.sp`` on an ideal replica cell: 1.000 V of differential output open loop, 2.0 mV with the feedback, and the same unity-gain frequency within 0.01%. The transistor-level replica bench comes with the filter benches.
      - The case holds for the plan. The rule is written into the filter's description and the bench is pending.
+   * - 10
+     - The MOS-only reference (a beta multiplier whose resistor is a triode NMOS gated by vdd) delivers 2.3 times more current at ff than at ss, while gm per current is lower at ss. In the first sizing, which held the cell to 40 uA at every corner, the extracted cell reached only 49.9 uS at ss with vtune at 2.1 V, so the ota bench could not tune it to 50 uS there.
+     - high
+     - The unit current is set by the 1.0 mA supply row at ff instead, which lets every corner reach 50 uS (vtune 1.205, 1.423 and 1.244 V at tt, ss and ff) but puts the cell at 68.4 uA at ff. A reference with less spread, or a bias current that the tuning loop steers, is needed to meet the 40 uA row, the 70 uS target at ss and the linearity row together.
+     - The sizing notes and the ota bench's rows gm_cell_current and gm_linearity.
+     - Found while sizing. Not fixed; the rows are pending.

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, element_table, layout, sizing, synth
+from . import cells, element_table, layout, sizing, study, synth
 from .kits import characterise as kit_data
 from .prototype import elliptic_prototype, synthesise_ladder
 from .figures import MeasurementError
@@ -56,6 +56,17 @@ def _layout(arguments):
     return 0
 
 
+def _sweep(arguments):
+    design, table, result = _sized(arguments.design)
+    netlists = cells.write_netlists(result, Path(arguments.build) / "netlist", arguments.design)
+    print(f"rotaxa sweep: vtune from {study.START} V to {study.STOP} V in {study.STEP * 1e3:.0f} mV steps")
+    results = study.sweep(netlists, arguments.build)
+    command = f"python3 -m rotaxa sweep {arguments.design} {arguments.output}"
+    Path(arguments.output).write_text(study.render(results, command))
+    print(f"wrote {arguments.output}")
+    return 0
+
+
 def _element_table(arguments):
     design = load_design(arguments.design)
     prototype = elliptic_prototype(design.order, design.ripple_db, design.stopband_ratio)
@@ -82,6 +93,11 @@ def main(argv=None):
     command.add_argument("design")
     command.add_argument("--build", default="build")
     command.set_defaults(handler=_layout)
+    command = commands.add_parser("sweep", help="sweep vtune over the corners and crossings, outside CI")
+    command.add_argument("design")
+    command.add_argument("output")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=_sweep)
     command = commands.add_parser("element-table", help="write the comparison with the published table")
     command.add_argument("design")
     command.add_argument("output")

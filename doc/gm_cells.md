@@ -1,0 +1,54 @@
+# Transconductor and bias cells
+
+gm_ota is the filter's transconductor, a folded cascode with an NMOS input pair, and gm_bias generates every bias the cells need. Both are sized by `python3 -m rotaxa size designs/lpf5.toml` from the targets in the design file's `[transconductor]` table and the device table in rotaxa/kits/sky130A_devices.toml, which `python3 -m rotaxa.kits.characterise` fits to ngspice sweeps of nfet_01v8 and pfet_01v8 at the five corners and crossings. `python3 -m rotaxa layout designs/lpf5.toml` draws both cells with Magic into build/layout/.
+
+## gm_ota
+
+The input pair sits on a split tail, one current sink under each source, and the range device, an NMOS in triode between the two sources, degenerates the pair. vtune drives its gate directly, so gm rises with vtune at constant current:
+
+gm = 1 / (2 / gm1 + R(vtune))
+
+where gm1 is one input device's transconductance and R the range device's resistance. PMOS folding sources, PMOS and NMOS cascodes and NMOS sinks form the output. A differential-difference CMFB (two NMOS pairs comparing outp and outn with vcm) drives the folding sources through a cascoded PMOS diode, so the output common mode follows vcm with no systematic offset. A PMOS capacitor from each source to vdd adds phase lead against the lag of the folding nodes. Every mirror is built from equal fingers, and each finger is its own instance in the netlist, as the layout extracts it.
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, common mode vcm |
+| outp, outn | output | differential output current; i = gm (vinp - vinn) leaves outp and enters outn |
+| vtune | input | gate of the range device, gm rises with voltage |
+| vcm | input | common-mode reference of the CMFB |
+| vbn | input | gate of the tail, sink and CMFB tail devices |
+| vbnc | input | gate of the NMOS cascodes |
+| vbpc | input | gate of the PMOS cascodes |
+| vdd, vss | supply | vss also taps the substrate |
+
+## gm_bias
+
+A weak-inversion beta multiplier, whose resistor is a string of NMOS devices in triode with their gates at vdd, sets the unit current. A start-up branch pulls the multiplier out of its zero-current state and then turns off. PMOS mirrors feed the vbn diode, the vbnc generator (a cascode-replica diode over a triode device, which sets the sinks' drain voltage) and, through an NMOS mirror, the vbpc diode. vcm comes from three NMOS diodes in series between the rails, tapped above the second, because the common-mode window follows vdd while a current-fed stack follows the threshold and misses the window at ss, -40 C.
+
+The bias current does not depend on vtune. The range device carries the whole tuning range, so the cell current is flat over tuning, and its floor and ceiling are both the reference current of the corner.
+
+| Port | Direction | Description |
+|---|---|---|
+| vbn, vbnc, vbpc | output | biases of gm_ota |
+| vcm | output | common-mode level, about 0.65 of vdd |
+| vdd, vss | supply | vss also taps the substrate |
+
+## Sizing
+
+The unit current is set so that twelve cells and the bias draw 0.90 mA at their worst corner (ff), 90% of the supply row. The reference current spreads by 2.3 between ss and ff, so the cell draws about 29 uA at ss and 68 uA at ff. The input pair is sized for an inversion coefficient of 0.3, the range device to leave a twentieth of the degeneration at vtune = 1.8 V, and the common-mode window is computed at every corner and crossing from the devices' saturation voltages plus a 50 mV margin and the 50 mV swing. The sizing predicts every device's current, gm and saturation margin, and build/size/operating_point_CORNER.md compares them with an ngspice operating point of the netlists. A device in the wrong region at tt, ss or ff, or a gm more than 10% off at tt, fails the step.
+
+## Figures
+
+Measured by the ota bench on the extracted cells (`signoff run signoff/lpf5.toml`), at the vtune that gives 50 uS:
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| vtune for 50 uS (V) | 1.205 | 1.423 | 1.244 | 0 to 1.8 at tt (ota_gm) |
+| Net phase error of gm at 2.5 MHz (deg) | 0.277 | 1.135 | 0.437 | at most 0.1 |
+| Differential output resistance (MOhm) | 23.1 | 33.2 | 14.8 | at least 10 |
+| Cell current, vtune 0 to 1.8 V (uA) | 43.8 | 29.1 | 68.4 | at most 40 |
+| Change of gm over 100 mV peak (%) | 14.1 | 36.6 | 2.31 | at most 2 |
+| gm monotonic over -0.3 to 2.1 V, in mode | yes | yes | yes | yes |
+| Least saturation margin with the swing (mV) | 2.7 | 13.2 | -4.7 | at least 50 at ss |
+
+The rows that are not met are listed in signoff/pending with these figures. The vtune sweep at the corners and crossings is in doc/vtune_sweep.md.
