@@ -19,7 +19,7 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - A non-dominant pole of 100 MHz per cell gives 4.7 dB of ripple after retuning, 300 MHz gives 2.0 dB and 1 GHz gives 1.3 dB.
      - high
      - Net phase error of gm at most 0.1 degree at 2.5 MHz at every corner, counting the lead of finite output resistance, with phase-lead compensation.
-     - ``test_one_pole_per_cell_after_retuning`` puts one pole in every ideal cell, retunes the -3 dB point in four fixed steps and reads 4.71, 2.02 and 1.29 dB. The ota bench prints the net phase error of gm at 2.5 MHz at every corner on the extracted cell (row gm_phase_error): 0.277, 1.135 and 0.437 degrees at tt, ss and ff. The extracted ac bench at ss comes with the filter benches.
+     - ``test_one_pole_per_cell_after_retuning`` puts one pole in every ideal cell, retunes the -3 dB point in four fixed steps and reads 4.71, 2.02 and 1.29 dB. The ota bench prints the net phase error of gm at 2.5 MHz at every corner on the extracted cell (row gm_phase_error): 0.158, 0.893 and 0.432 degrees at tt, ss and ff. The extracted ac bench at ss comes with the filter benches.
      - Covered now on the ideal netlist and at cell level. The row is not met and is pending; the filter part is not built yet.
    * - 2
      - Halving C4 is tuned away when the bench retunes the filter's own -3 dB point (39.6 dB on the ideal ladder).
@@ -31,14 +31,14 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - With gm tuned by current alone, the ss corner with high capacitance needs 1.7 times the tt current, which breaks the 1.0 mA row.
      - high
      - Bias current clamped, range carried by the triode device at constant current, 40 uA per cell with CMFB.
-     - The cell current is flat over tuning (the vtune sweep reads 43.8 uA at every step at tt). The ota bench's cell current row reads 43.8, 29.1 and 68.4 uA at tt, ss and ff, above 40 uA at tt and ff because the MOS-only reference spreads 2.3 times (row 10). idd_ma of the ac bench comes with the filter benches.
+     - The cell current is flat over tuning (the vtune sweep reads the same current at every step). The ota bench's cell current row reads 44.8, 29.8 and 70.1 uA at tt, ss and ff, above 40 uA at tt and ff because the MOS-only reference spreads 2.3 times (row 10). idd_ma of the ac bench comes with the filter benches.
      - Covered now at cell level: flat over tuning, but the 40 uA row is not met and is pending.
    * - 4
      - The 320 mV linear range needs about 115 uA per cell, and the common-mode window at ss, 1.62 V, is closed by 62 mV.
      - high
      - Swing sized from the THD condition (100 mV differential, 200 mV at G_in), PMOS at 0.5 uA per square or less, vcm centred in the window at each corner.
-     - The sizing computes the window at every corner and crossing and places vcm inside it (1.065 V at ss in 0.905 to 1.134 V). The ota bench prints the least saturation margin with 100 mV differential input and 50 mV output swing at the tuned point and at vtune 0 V and 1.8 V (row gm_saturation_margin): 13.2 mV at ss, least at the input pair at vtune 1.8 V, where gm is highest.
-     - Covered now at cell level. The 50 mV row is not met and is pending.
+     - The sizing computes the window at every corner and crossing and places vcm inside it (1.020 V at ss, in 0.905 V to 1.060 V). The ota bench prints the least saturation margin with 100 mV differential input and 50 mV output swing at the tuned point and at vtune 0 V and 1.8 V (row gm_saturation_margin): 78.6 mV at ss, once the cascode biases allow for the folding node's signal swing.
+     - Covered now at cell level and met.
    * - 5
      - The bisection window crosses dead and collapsed regions, so a search can fail or find a wrong root, and a start-up compared with a railed DC solution passes.
      - high
@@ -72,6 +72,6 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
    * - 10
      - The MOS-only reference (a beta multiplier whose resistor is a triode NMOS gated by vdd) delivers 2.3 times more current at ff than at ss, while gm per current is lower at ss. In the first sizing, which held the cell to 40 uA at every corner, the extracted cell reached only 49.9 uS at ss with vtune at 2.1 V, so the ota bench could not tune it to 50 uS there.
      - high
-     - The unit current is set by the 1.0 mA supply row at ff instead, which lets every corner reach 50 uS (vtune 1.205, 1.423 and 1.244 V at tt, ss and ff) but puts the cell at 68.4 uA at ff. A reference with less spread, or a bias current that the tuning loop steers, is needed to meet the 40 uA row, the 70 uS target at ss and the linearity row together.
+     - The unit current is set by the 1.0 mA supply row at ff instead, which lets every corner reach 50 uS (vtune 1.168, 1.328 and 1.213 V at tt, ss and ff) but puts the cell at 70.1 uA at ff. A reference with less spread, or a bias current that the tuning loop steers, is needed to meet the 40 uA row, the 70 uS target at ss and the linearity row together.
      - The sizing notes and the ota bench's rows gm_cell_current and gm_linearity.
      - Found while sizing. Not fixed; the rows are pending.

@@ -19,7 +19,7 @@ FOLD_UNITS = TAIL_UNITS + SINK_UNITS
 REFERENCE_RATIO = 4
 
 # channel lengths (um) of the device families, all characterised lengths
-LENGTHS = {"pair": 0.5, "unit_n": 2.0, "cascode_n": 1.0, "unit_p": 1.0, "cascode_p": 0.5,
+LENGTHS = {"pair": 0.5, "unit_n": 2.0, "cascode_n": 1.0, "unit_p": 0.5, "cascode_p": 0.5,
            "cmfb": 1.0, "range": 1.0, "vcm": 1.0, "reference": 1.0, "resistor": 4.0, "diode": 4.0,
            "cap": 4.0}
 MIN_WIDTH = 0.42
@@ -235,10 +235,15 @@ def window(table, corner, parts, targets):
     margin, swing = targets.margin, targets.swing
     tail_v = m["unit_n"].vdsat(tail, parts["unit_n"].squares * TAIL_UNITS) + margin
     low_input = tail_v + m["pair"].vgs(tail, parts["m1"].squares, vsb=tail_v) + swing
-    sink_v = m["unit_n"].vdsat(sink, parts["unit_n"].squares * SINK_UNITS) + 2 * margin
+
+    # the folding and sink nodes move by the signal current over the cascode's gm
+    signal = targets.gm * 2 * swing
+    sink_swing = signal / m["cascode_n"].gm(sink, parts["m6a"].squares)
+    fold_swing = signal / m["cascode_p"].gm(sink, parts["m5a"].squares)
+    sink_v = m["unit_n"].vdsat(sink, parts["unit_n"].squares * SINK_UNITS) + margin + sink_swing
     cascode_n_v = m["cascode_n"].vdsat(sink, parts["m6a"].squares) + margin
     low_output = sink_v + cascode_n_v + swing
-    fold_v = m["unit_p"].vdsat(fold, parts["unit_p"].squares * FOLD_UNITS) + margin
+    fold_v = m["unit_p"].vdsat(fold, parts["unit_p"].squares * FOLD_UNITS) + margin + fold_swing
     cascode_p_v = m["cascode_p"].vdsat(sink, parts["m5a"].squares) + margin
     high_output = m["unit_n"].vdd - fold_v - cascode_p_v - swing
     # the CMFB pairs and their tails sit under vcm as the input pair does
@@ -358,17 +363,19 @@ def size(table, targets):
         f"{c} {vcm[c]:.3f} V in {windows[c]['low']:.3f} to {windows[c]['high']:.3f} V "
         f"({vcm_current[c] * 1e9:.1f} nA)" for c in CORNERS))
 
-    # cascode gate diodes: sink and folding source at their saturation voltage plus margin
+    # cascode gate diodes, sized at ss where the margin row applies
     def diode_squares(model, current, target):
         return _solve(lambda sq: model.vgs(current, sq) - target, 1e-3, 100.0)
 
-    sink_v = windows["tt"]["sink_v"]
+    ss = models["ss"]
+    sink_v = windows["ss"]["sink_v"]
     cascode_finger = parts["m6a"].squares / SINK_UNITS
-    vbnc = sink_v + tt["cascode_n"].vgs(unit, cascode_finger, vsb=sink_v)
-    vbnc_squares = _solve(lambda sq: tt["unit_n"].triode_current(sq, vbnc, 0.0, sink_v) - unit, 1e-3, 100.0)
-    fold_v = windows["tt"]["fold_v"]
-    vsg_pc = fold_v + tt["cascode_p"].vgs(sink, parts["m5a"].squares, vsb=fold_v)
-    vbpc_squares = diode_squares(tt["diode_p"], unit, vsg_pc)
+    vbnc = sink_v + ss["cascode_n"].vgs(units["ss"], cascode_finger, vsb=sink_v)
+    vbnc_squares = _solve(lambda sq: ss["unit_n"].triode_current(sq, vbnc, 0.0, sink_v) - units["ss"],
+                          1e-3, 100.0)
+    fold_v = windows["ss"]["fold_v"]
+    vsg_pc = fold_v + ss["cascode_p"].vgs(SINK_UNITS * units["ss"], parts["m5a"].squares, vsb=fold_v)
+    vbpc_squares = diode_squares(ss["diode_p"], units["ss"], vsg_pc)
 
     # range device: a fifth of the degeneration at the top of the control range, tt
     source_tt = vcm["tt"] - tt["pair"].vgs(tail, pair.squares, vsb=windows["tt"]["tail_v"])

@@ -35,7 +35,7 @@ The bias current does not depend on vtune. The range device carries the whole tu
 
 ## Sizing
 
-The unit current is set so that twelve cells and the bias draw 0.90 mA at their worst corner (ff), 90% of the supply row. The reference current spreads by 2.3 between ss and ff, so the cell draws about 29 uA at ss and 68 uA at ff. The input pair is sized for an inversion coefficient of 0.3, the range device to leave a twentieth of the degeneration at vtune = 1.8 V, and the common-mode window is computed at every corner and crossing from the devices' saturation voltages plus a 50 mV margin and the 50 mV swing. The sizing predicts every device's current, gm and saturation margin, and build/size/operating_point_CORNER.md compares them with an ngspice operating point of the netlists. A device in the wrong region at tt, ss or ff, or a gm more than 10% off at tt, fails the step.
+The unit current is set so that twelve cells and the bias draw 0.90 mA at their worst corner (ff), 90% of the supply row. The reference current spreads by 2.3 between ss and ff, so the cell draws about 30 uA at ss and 70 uA at ff. The input pair is sized for an inversion coefficient of 0.3, the range device to leave a twentieth of the degeneration at vtune = 1.8 V, and the common-mode window is computed at every corner and crossing from the devices' saturation voltages plus a 50 mV margin, the 50 mV swing and, at the folding and sink nodes, the signal current over the cascode's gm. The cascode biases are sized at ss, where the saturation row applies. The sizing predicts every device's current, gm and saturation margin, and build/size/operating_point_CORNER.md compares them with an ngspice operating point of the netlists. A device in the wrong region at tt, ss or ff, or a gm more than 10% off at tt, fails the step.
 
 ## Figures
 
@@ -43,12 +43,25 @@ Measured by the ota bench on the extracted cells (`signoff run signoff/lpf5.toml
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| vtune for 50 uS (V) | 1.205 | 1.423 | 1.244 | 0 to 1.8 at tt (ota_gm) |
-| Net phase error of gm at 2.5 MHz (deg) | 0.277 | 1.135 | 0.437 | at most 0.1 |
-| Differential output resistance (MOhm) | 23.1 | 33.2 | 14.8 | at least 10 |
-| Cell current, vtune 0 to 1.8 V (uA) | 43.8 | 29.1 | 68.4 | at most 40 |
-| Change of gm over 100 mV peak (%) | 14.1 | 36.6 | 2.31 | at most 2 |
+| vtune for 50 uS (V) | 1.168 | 1.328 | 1.213 | 0 to 1.8 at tt (ota_gm) |
+| Net phase error of gm at 2.5 MHz (deg) | 0.158 | 0.893 | 0.432 | at most 0.1 |
+| Differential output resistance (MOhm) | 37.1 | 45.8 | 26.4 | at least 10 |
+| Cell current, vtune 0 to 1.8 V (uA) | 44.8 | 29.8 | 70.1 | at most 40 |
+| Change of gm over 100 mV peak (%) | 11.6 | 33.5 | 3.03 | at most 2 |
 | gm monotonic over -0.3 to 2.1 V, in mode | yes | yes | yes | yes |
-| Least saturation margin with the swing (mV) | 2.7 | 13.2 | -4.7 | at least 50 at ss |
+| Least saturation margin with the swing (mV) | 71.6 | 78.6 | 74.0 | at least 50 at ss |
 
 The rows that are not met are listed in signoff/pending with these figures. The vtune sweep at the corners and crossings is in doc/vtune_sweep.md.
+
+## Attempts on the rows that are not met
+
+Each attempt below was a full sizing, layout and sign-off run, in this order.
+
+| Attempt | Phase error tt / ss / ff (deg) | gm change tt / ss / ff (%) | Saturation margin at ss (mV) |
+|---|---|---|---|
+| 1. Sink current of 3 units, source capacitors sized at tt | 0.415 / 1.517 / 0.383 | 31.3 / 98.7 / 2.97 | -50.2 |
+| 2. Sink current of 6 units, so the output branch carries the signal current | 0.277 / 1.135 / 0.437 | 14.1 / 36.6 / 2.31 | 13.2 |
+| 3. Folding sources at L = 0.5 um, for less folding-node capacitance | 0.177 / 0.880 / 0.412 | 14.3 / 36.7 / 2.35 | 8.9 |
+| 4. Cascode biases sized at ss with the folding node's signal swing | 0.158 / 0.893 / 0.432 | 11.6 / 33.5 / 3.03 | 78.6 |
+
+The phase error does not follow the source capacitors at ss. Their lead grows with the square of the range device's resistance at the tuned point, which is largest at ff (where the input pair has the most gm) and smallest at ss, while the folding-node lag is largest at ss, where the current is least. Without the source capacitors the schematic's lag is 0.37, 0.55 and 0.22 degrees at tt, ss and ff, so even a lead that is the same at every corner, as a feedforward capacitor from each input to the opposite folding node would give, leaves 0.17 degrees. The linearity row needs a tail current of several times the 5 uA of signal current at ss, which the supply row at ff does not leave while the reference spreads 2.3 times between those corners.
