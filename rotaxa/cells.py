@@ -134,18 +134,24 @@ def compare(sizing, predicted_rows, devices, gate_gm=True):
     return rows
 
 
-def run_operating_point(sizing, netlists, folder, corner="tt"):
+def run_deck(netlists, folder, template, conditions, **values):
+    """A deck from its template in a fresh run folder beside copies of the netlists"""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     for path in netlists.values():
         shutil.copy(path, folder / Path(path).name)
-    process, vdd, temperature = CORNERS[corner]
-    deck = netlist.render("cell_op.sp.j2", library=_library(), process=process, temperature=temperature,
-                          vdd=vdd, vtune=f"{sizing.vtune_tuned:.4f}", probes=_probes(sizing))
-    (folder / "op.sp").write_text(deck)
-    log = ngspice.run(folder / "op.sp", folder)
+    process, vdd, temperature = conditions
+    deck = folder / "run.sp"
+    deck.write_text(netlist.render(template, library=_library(), process=process, temperature=temperature,
+                                   vdd=vdd, **values))
+    return ngspice.run(deck, folder)
+
+
+def run_operating_point(sizing, netlists, folder, corner="tt"):
+    log = run_deck(netlists, folder, "cell_op.sp.j2", CORNERS[corner], vtune=f"{sizing.vtune_tuned:.4f}",
+                   probes=_probes(sizing))
     return parse_operating_point(log, sizing)
 
 

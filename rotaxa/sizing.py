@@ -317,7 +317,7 @@ def size(table, targets):
     cascode_p = _device("unit", "pfet_01v8", tt["cascode_p"].squares_for(unit, CASCODE_IC),
                         LENGTHS["cascode_p"], 1, "", "", "", "", "")
 
-    # input pair: as much gm as the weakest corner allows inside the characterised range
+    # input pair at a fixed inversion coefficient, inside the characterised range
     tail = TAIL_UNITS * unit
     pair_squares = tt["pair"].squares_for(tail, PAIR_IC)
     pair = _device("m1", "nfet_01v8", pair_squares, LENGTHS["pair"], PAIR_FINGERS, "", "", "", "", "")
@@ -416,8 +416,7 @@ def size(table, targets):
     lag = omega * fold_c / gm5
     ro_p = tt["cascode_p"].gm(sink, parts["m5a"].squares) * tt["cascode_p"].ro(sink) * (
         1 / (1 / tt["unit_p"].ro(FOLD_UNITS * unit) + 1 / tt["pair"].ro(tail)))
-    ro_n = parts["m6a"] and tt["cascode_n"].gm(sink, parts["m6a"].squares) * tt["cascode_n"].ro(sink) \
-        * tt["unit_n"].ro(sink)
+    ro_n = tt["cascode_n"].gm(sink, parts["m6a"].squares) * tt["cascode_n"].ro(sink) * tt["unit_n"].ro(sink)
     output_resistance = 2 * ro_p * ro_n / (ro_p + ro_n)
     ro_lead = 1 / (targets.gm * output_resistance)
     source_c = tt["unit_n"].p["cdb_f_per_um"] * unit_n.w * TAIL_UNITS

@@ -1,8 +1,7 @@
 """vtune sweep of gm_ota over the corners and crossings"""
-import shutil
 from pathlib import Path
 
-from . import cells, netlist, ngspice
+from . import cells
 from .figures import MeasurementError
 
 START, STOP, STEP = -0.3, 2.1, 0.05
@@ -43,17 +42,9 @@ def summarise(rows):
 def sweep(netlists, build, corners=tuple(CORNERS), log=print):
     results = {}
     for corner in corners:
-        folder = Path(build) / "study" / f"vtune_{corner}"
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        for path in netlists.values():
-            shutil.copy(path, folder / Path(path).name)
-        process, vdd, temperature = CORNERS[corner]
-        deck = netlist.render("vtune_sweep.sp.j2", corner=corner, library=cells._library(), process=process,
-                              temperature=temperature, vdd=vdd, start=START, stop=STOP, step=STEP)
-        (folder / "sweep.sp").write_text(deck)
-        results[corner] = read_steps(ngspice.run(folder / "sweep.sp", folder))
+        log_text = cells.run_deck(netlists, Path(build) / "study" / f"vtune_{corner}", "vtune_sweep.sp.j2",
+                                  CORNERS[corner], corner=corner, start=START, stop=STOP, step=STEP)
+        results[corner] = read_steps(log_text)
         summary = summarise(results[corner])
         log(f"  {corner}: gm {results[corner][0][1] * 1e6:.2f} to {results[corner][-1][1] * 1e6:.1f} uS, "
             f"monotonic {'yes' if summary['monotonic'] else 'NO'}, in mode "
