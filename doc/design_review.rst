@@ -72,6 +72,6 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
    * - 10
      - The MOS-only reference (a beta multiplier whose resistor is a triode NMOS gated by vdd) delivers 2.3 times more current at ff than at ss, while gm per current is lower at ss. In the first sizing, which held the cell to 40 uA at every corner, the extracted cell reached only 49.9 uS at ss with vtune at 2.1 V, so the ota bench could not tune it to 50 uS there.
      - high
-     - The unit current is set by the 1.0 mA supply row at ff instead, which lets every corner reach 50 uS (vtune 1.168, 1.328 and 1.213 V at tt, ss and ff) but puts the cell at 70.1 uA at ff. A reference with less spread, or a bias current that the tuning loop steers, is needed to meet the 40 uA row, the 70 uS target at ss and the linearity row together.
-     - The sizing notes and the ota bench's rows gm_cell_current and gm_linearity.
+     - The unit current is set by the 1.0 mA supply row at ff instead, which lets every corner reach 50 uS (vtune 1.168, 1.328 and 1.213 V at tt, ss and ff) but puts the cell at 70.1 uA at ff. The fix is a reference whose triode resistor is gated by diodes on the reference current instead of vdd: the reference study reads a spread of 1.22 for such a candidate against 2.36 for gm_bias. It is not built into gm_bias yet, because the device table's two-parameter model predicts the candidate's current about 12% low in a trial, which would fail the sizing's 10% gm check.
+     - The sizing notes, the ota bench's rows gm_cell_current and gm_linearity, and ``python3 -m rotaxa reference-study designs/lpf5.toml doc/reference_study.md``.
      - Found while sizing. Not fixed; the rows are pending.

@@ -67,6 +67,17 @@ def _sweep(arguments):
     return 0
 
 
+def _reference_study(arguments):
+    _, _, result = _sized(arguments.design)
+    netlists = cells.write_netlists(result, Path(arguments.build) / "netlist", arguments.design)
+    print("rotaxa reference-study: unit current at every corner and crossing")
+    results = study.reference_spread(result, netlists, arguments.build)
+    command = f"python3 -m rotaxa reference-study {arguments.design} {arguments.output}"
+    Path(arguments.output).write_text(study.render_reference(results, command))
+    print(f"wrote {arguments.output}")
+    return 0
+
+
 def _element_table(arguments):
     design = load_design(arguments.design)
     prototype = elliptic_prototype(design.order, design.ripple_db, design.stopband_ratio)
@@ -98,6 +109,11 @@ def main(argv=None):
     command.add_argument("output")
     command.add_argument("--build", default="build")
     command.set_defaults(handler=_sweep)
+    command = commands.add_parser("reference-study", help="compare the bias reference's spread with a candidate")
+    command.add_argument("design")
+    command.add_argument("output")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=_reference_study)
     command = commands.add_parser("element-table", help="write the comparison with the published table")
     command.add_argument("design")
     command.add_argument("output")

@@ -40,3 +40,14 @@ def test_mode_just_past_fifty_millivolts(offset, held):
 def test_short_or_garbled_sweep_fails(text):
     with pytest.raises(MeasurementError):
         study.read_steps(text)
+
+
+def test_reference_line_is_read():
+    assert study.read_reference("x\nreference 1.5e-06 1.25e-06\n") == (1.5e-06, 1.25e-06)
+
+
+@pytest.mark.parametrize("text", ["", "reference 1.5e-06\n", "reference 1.5e-06 nan?\n",
+                                  "reference 1e-6 1e-6\nreference 1e-6 1e-6\n"])
+def test_missing_or_garbled_reference_line_fails(text):
+    with pytest.raises(MeasurementError):
+        study.read_reference(text)
