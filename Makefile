@@ -2,7 +2,7 @@
 PYTHON ?= python3
 DESIGN ?= designs/lpf5.toml
 
-.PHONY: all install build synth size layout element-table test pytest signoff clean
+.PHONY: all install build synth size layout layout-rules element-table test pytest signoff clean
 
 all: install build
 
@@ -21,10 +21,13 @@ size:
 layout:
 	$(PYTHON) -m rotaxa layout $(DESIGN)
 
+layout-rules:
+	$(PYTHON) -m rotaxa layout-rules $(DESIGN)
+
 element-table:
 	$(PYTHON) -m rotaxa element-table $(DESIGN) doc/element_table.md
 
-test: pytest signoff
+test: pytest layout-rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests

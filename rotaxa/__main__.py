@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, element_table, layout, sizing, study, synth
+from . import cells, element_table, layout, layout_rules, sizing, study, synth
 from .kits import characterise as kit_data
 from .prototype import elliptic_prototype, synthesise_ladder
 from .figures import MeasurementError
@@ -78,6 +78,18 @@ def _reference_study(arguments):
     return 0
 
 
+def _layout_rules(arguments):
+    _, _, result = _sized(arguments.design)
+    messages = []
+    for cell in (result.ota, result.bias):
+        description = cells.layout_description(cell)
+        gds = Path(arguments.build) / "layout" / f"{cell.name}.gds"
+        found = layout_rules.check_rings(gds, cell.name) + layout_rules.check_pairs(description)
+        print(f"layout rules: {cell.name}: " + ("rings and matched pairs hold" if not found else "; ".join(found)))
+        messages += found
+    return 1 if messages else 0
+
+
 def _element_table(arguments):
     design = load_design(arguments.design)
     prototype = elliptic_prototype(design.order, design.ripple_db, design.stopband_ratio)
@@ -114,6 +126,10 @@ def main(argv=None):
     command.add_argument("output")
     command.add_argument("--build", default="build")
     command.set_defaults(handler=_reference_study)
+    command = commands.add_parser("layout-rules", help="check guard rings and common-centroid pairs")
+    command.add_argument("design")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=_layout_rules)
     command = commands.add_parser("element-table", help="write the comparison with the published table")
     command.add_argument("design")
     command.add_argument("output")
@@ -124,7 +140,8 @@ def main(argv=None):
     except SpecError as error:
         print(f"rotaxa: error: {error}", file=sys.stderr)
         return 2
-    except (SimulationError, MeasurementError, layout.LayoutError, kit_data.KitError) as error:
+    except (SimulationError, MeasurementError, layout.LayoutError, layout_rules.RuleError,
+            kit_data.KitError) as error:
         print(f"rotaxa: failed: {error}", file=sys.stderr)
         return 1
 

@@ -33,6 +33,10 @@ The bias current does not depend on vtune. The range device carries the whole tu
 | vcm | output | common-mode level, about 0.65 of vdd |
 | vdd, vss | supply | vss also taps the substrate |
 
+## Layout
+
+Both cells are drawn by Magic's device generators in rows, n-channel rows first, with the p-channel rows in one n-well. A p+ guard ring tied to vss surrounds each cell and an n+ ring tied to vdd surrounds the n-well. The input pair of gm_ota is common-centroid (ABBA) with a shorted dummy at each end, and every port is labelled on metal. The layout-rule script checks the rings and the pair order on the drawn cells, and the fault deleted_guard_ring, which leaves gm_ota's p+ ring out, must make it fail.
+
 ## Sizing
 
 The unit current is set so that twelve cells and the bias draw 0.90 mA at their worst corner (ff), 90% of the supply row. The reference current spreads by 2.3 between ss and ff, so the cell draws about 30 uA at ss and 70 uA at ff. The input pair is sized for an inversion coefficient of 0.3, the range device to leave a twentieth of the degeneration at vtune = 1.8 V, and the common-mode window is computed at every corner and crossing from the devices' saturation voltages plus a 50 mV margin, the 50 mV swing and, at the folding and sink nodes, the signal current over the cascode's gm. The cascode biases are sized at ss, where the saturation row applies. The sizing predicts every device's current, gm and saturation margin, and build/size/operating_point_CORNER.md compares them with an ngspice operating point of the netlists. A device in the wrong region at tt, ss or ff, or a gm more than 10% off at tt, fails the step.
