@@ -2,8 +2,6 @@
 import math
 from dataclasses import dataclass
 
-import numpy as np
-
 from .ladder import GmC
 
 

@@ -136,3 +136,13 @@ def test_prediction_against_ngspice_at_one_point(sized, table, tmp_path, root):
     simulated = devices[("gm_ota", "m1")]
     print(f"m1 gm: predicted {pair['gm'] * 1e6:.1f} uS, ngspice {simulated['gm'] * 1e6:.1f} uS")
     assert simulated["gm"] == pytest.approx(pair["gm"], rel=0.1)
+
+
+def test_layout_descriptions_place_every_device_once(sized):
+    for cell in (sized.ota, sized.bias):
+        description = cells.layout_description(cell)
+        placed = [name for row in description["rows"] for name in row]
+        print(f"{cell.name}: {len(placed)} devices in {len(description['rows'])} rows")
+        assert sorted(placed) == sorted(device.name for device in cell.devices)
+        widths = {name: w for name, _, w, *_ in description["devices"]}
+        assert all(widths[d.name] == pytest.approx(d.w * d.m) for d in cell.devices)
