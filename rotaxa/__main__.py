@@ -101,39 +101,29 @@ def _element_table(arguments):
     return 0
 
 
+# name, help, handler, whether it writes an output file, whether it builds
+COMMANDS = [
+    ("synth", "synthesise the ladder and run the ideal AC sweep", _synth, False, True),
+    ("size", "size gm_ota and gm_bias and check their operating point", _size, False, True),
+    ("layout", "lay out gm_ota and gm_bias with Magic", _layout, False, True),
+    ("layout-rules", "check guard rings and common-centroid pairs", _layout_rules, False, True),
+    ("sweep", "sweep vtune over the corners and crossings, outside CI", _sweep, True, True),
+    ("reference-study", "compare the bias reference's spread with a candidate", _reference_study, True, True),
+    ("element-table", "write the comparison with the published table", _element_table, True, False),
+]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rotaxa")
     commands = parser.add_subparsers(dest="command", required=True)
-    command = commands.add_parser("synth", help="synthesise the ladder and run the ideal AC sweep")
-    command.add_argument("design")
-    command.add_argument("--build", default="build")
-    command.set_defaults(handler=_synth)
-    command = commands.add_parser("size", help="size gm_ota and gm_bias and check their operating point")
-    command.add_argument("design")
-    command.add_argument("--build", default="build")
-    command.set_defaults(handler=_size)
-    command = commands.add_parser("layout", help="lay out gm_ota and gm_bias with Magic")
-    command.add_argument("design")
-    command.add_argument("--build", default="build")
-    command.set_defaults(handler=_layout)
-    command = commands.add_parser("sweep", help="sweep vtune over the corners and crossings, outside CI")
-    command.add_argument("design")
-    command.add_argument("output")
-    command.add_argument("--build", default="build")
-    command.set_defaults(handler=_sweep)
-    command = commands.add_parser("reference-study", help="compare the bias reference's spread with a candidate")
-    command.add_argument("design")
-    command.add_argument("output")
-    command.add_argument("--build", default="build")
-    command.set_defaults(handler=_reference_study)
-    command = commands.add_parser("layout-rules", help="check guard rings and common-centroid pairs")
-    command.add_argument("design")
-    command.add_argument("--build", default="build")
-    command.set_defaults(handler=_layout_rules)
-    command = commands.add_parser("element-table", help="write the comparison with the published table")
-    command.add_argument("design")
-    command.add_argument("output")
-    command.set_defaults(handler=_element_table)
+    for name, text, handler, writes, builds in COMMANDS:
+        command = commands.add_parser(name, help=text)
+        command.add_argument("design")
+        if writes:
+            command.add_argument("output")
+        if builds:
+            command.add_argument("--build", default="build")
+        command.set_defaults(handler=handler)
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)
