@@ -56,26 +56,24 @@ def _layout(arguments):
     return 0
 
 
-def _sweep(arguments):
-    design, table, result = _sized(arguments.design)
+def _study(arguments, name, run, render):
+    """Size the cells, run one study on their netlists and write its table"""
+    _, _, result = _sized(arguments.design)
     netlists = cells.write_netlists(result, Path(arguments.build) / "netlist", arguments.design)
-    print(f"rotaxa sweep: vtune from {study.START} V to {study.STOP} V in {study.STEP * 1e3:.0f} mV steps")
-    results = study.sweep(netlists, arguments.build)
-    command = f"python3 -m rotaxa sweep {arguments.design} {arguments.output}"
-    Path(arguments.output).write_text(study.render(results, command))
+    print(f"rotaxa {name}: {arguments.design}")
+    results = run(result, netlists, arguments.build)
+    command = f"python3 -m rotaxa {name} {arguments.design} {arguments.output}"
+    Path(arguments.output).write_text(render(results, command))
     print(f"wrote {arguments.output}")
     return 0
+
+
+def _sweep(arguments):
+    return _study(arguments, "sweep", lambda result, netlists, build: study.sweep(netlists, build), study.render)
 
 
 def _reference_study(arguments):
-    _, _, result = _sized(arguments.design)
-    netlists = cells.write_netlists(result, Path(arguments.build) / "netlist", arguments.design)
-    print("rotaxa reference-study: unit current at every corner and crossing")
-    results = study.reference_spread(result, netlists, arguments.build)
-    command = f"python3 -m rotaxa reference-study {arguments.design} {arguments.output}"
-    Path(arguments.output).write_text(study.render_reference(results, command))
-    print(f"wrote {arguments.output}")
-    return 0
+    return _study(arguments, "reference-study", study.reference_spread, study.render_reference)
 
 
 def _layout_rules(arguments):
