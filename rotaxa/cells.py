@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import netlist, ngspice
 from .figures import MeasurementError
+from .kits.characterise import CORNERS
 from .sizing import SizingError, predict
 
 GM_TOLERANCE = 0.10
@@ -12,7 +13,6 @@ GM_TOLERANCE = 0.10
 GM_CORNER = "tt"
 OFF_CURRENT = 1e-8
 PULL_CURRENT = 2e-6
-CORNERS = {"tt": ("tt", 1.8, 27.0), "ss": ("ss", 1.62, 125.0), "ff": ("ff", 1.98, -40.0)}
 
 # placement rows, bottom NMOS rows first
 OTA_ROWS = [["m3a", "m1", "m2", "m3b"], ["mr", "m7a", "m6a", "m6b", "m7b"],

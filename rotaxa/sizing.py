@@ -28,7 +28,6 @@ GRID = 0.01
 START_UP_LENGTH = 8.0
 RESISTOR_WIDTH = 2.0
 RESISTOR_LENGTH = 8.0
-MAX_SERIES = 8
 UNIT_IC = 2.0
 CASCODE_IC = 1.0
 CMFB_IC = 0.3
@@ -55,8 +54,6 @@ class Targets:
     swing: float
     margin: float
     pmos_density: float
-    output_resistance: float
-    phase_error_deg: float
 
 
 @dataclass
@@ -71,7 +68,6 @@ class Device:
     s: str
     b: str
     role: str
-    predicted: dict = field(default_factory=dict)
 
     @property
     def squares(self):
@@ -110,19 +106,19 @@ class SizingError(SpecError):
 
 
 def load_targets(document, where):
+    """Targets of the [transconductor] table, with gm from [filter]"""
     table = document.get("transconductor")
-    if not isinstance(table, dict):
-        raise SpecError(f"{where}: missing table [transconductor]")
-    keys = {"gm": "gm_s", "gm_high": "gm_high_s", "tune_max": "tune_max_v",
-            "cell_current": "cell_current_a", "filter_current": "filter_current_a", "cells": "cells",
-            "swing": "swing_v", "margin": "saturation_margin_v",
-            "pmos_density": "pmos_current_per_square_a",
-            "output_resistance": "output_resistance_ohm", "phase_error_deg": "phase_error_deg"}
+    if not isinstance(table, dict) or not isinstance(document.get("filter"), dict):
+        raise SpecError(f"{where}: missing table [transconductor] or [filter]")
+    keys = {"gm_high": "gm_high_s", "tune_max": "tune_max_v", "cell_current": "cell_current_a",
+            "filter_current": "filter_current_a", "cells": "cells", "swing": "swing_v",
+            "margin": "saturation_margin_v", "pmos_density": "pmos_current_per_square_a"}
     values = {}
-    for name, key in keys.items():
-        value = table.get(key)
+    for name, (section, key) in {"gm": ("filter", "gm_s"), **{k: ("transconductor", v) for k, v in
+                                                               keys.items()}}.items():
+        value = document[section].get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise SpecError(f"{where} [transconductor]: '{key}' must be a positive number")
+            raise SpecError(f"{where} [{section}]: '{key}' must be a positive number")
         values[name] = int(value) if name == "cells" else float(value)
     return Targets(**values)
 
@@ -170,8 +166,8 @@ class Model:
         vsb = max(vs - vb, 0.0)
         threshold = p["triode_vth_v"] + p["gamma_sqrt_v"] * (math.sqrt(p["phi_v"] + vsb) - math.sqrt(p["phi_v"]))
         scale = 2 * p["n"] * self.ut
-        return scale * math.log1p(math.exp(min((vg - vs - threshold) / scale, 50.0))) if (
-            vg - vs - threshold) / scale < 50 else vg - vs - threshold
+        excess = vg - vs - threshold
+        return excess if excess > 50 * scale else scale * math.log1p(math.exp(excess / scale))
 
     def triode_current(self, squares, vg, vs, vd, vb=0.0):
         """Drain current in triode with mobility degradation, from the triode fit"""
@@ -219,8 +215,6 @@ def reference_current(table, corner, unit_squares, resistor_squares):
         return r_model.triode_current(resistor_squares, n_model.vdd, 0.0, source(current)) - current
 
     return brentq(loop, 1e-10, 5e-5, xtol=1e-13)
-
-
 
 
 def _solve(function, low, high):
@@ -328,7 +322,7 @@ def size(table, targets):
     parts["m8a"] = _device("m8a", "nfet_01v8", tt["cmfb"].squares_for(CMFB_TAIL_UNITS * unit / 2, CMFB_IC),
                            LENGTHS["cmfb"], 2, "", "", "", "", "")
 
-    # common-mode windows and the vcm stack that sits nearest their centres
+    # common-mode windows, and the vcm divider with the largest least margin to their edges
     windows = {c: window(table, c, parts, targets) for c in CORNERS}
     for c, w in windows.items():
         if w["high"] - w["low"] < 0.02:
@@ -377,7 +371,7 @@ def size(table, targets):
     vsg_pc = fold_v + ss["cascode_p"].vgs(SINK_UNITS * units["ss"], parts["m5a"].squares, vsb=fold_v)
     vbpc_squares = diode_squares(ss["diode_p"], units["ss"], vsg_pc)
 
-    # range device: a fifth of the degeneration at the top of the control range, tt
+    # range device: RANGE_SHARE of the degeneration at the top of the control range, tt
     source_tt = vcm["tt"] - tt["pair"].vgs(tail, pair.squares, vsb=windows["tt"]["tail_v"])
     r_top = RANGE_SHARE / targets.gm
     range_squares = _solve(lambda sq: tt["range"].triode_resistance(sq, targets.tune_max, source_tt) - r_top,
@@ -501,7 +495,7 @@ def size(table, targets):
                "output_resistance": output_resistance, "lag_deg": math.degrees(lag),
                "ro_lead_deg": math.degrees(ro_lead), "reach": reach, "cell_units": cell_units,
                "cell_current": {c: cell_units * units[c] for c in CORNERS}, "source_tt": source_tt,
-               "vbnc": vbnc, "vbpc": tt["unit_p"].vdd - vsg_pc, "series": series}
+               "vbnc_ss": vbnc, "vbpc_ss": ss["unit_p"].vdd - vsg_pc, "series": series}
     return Sizing(targets, units, ota_cell, bias_cell, windows, vcm, vtune_tuned, figures, notes)
 
 
@@ -529,8 +523,13 @@ def predict(table, sizing, corner="tt"):
     nodes = {"vdd": vdd, "vss": 0.0, "vcm": vcm, "inp": vcm, "inn": vcm, "outp": vcm, "outn": vcm,
              "vtune": sizing.vtune_tuned}
     nodes["vbn"] = m["unit_n"].vgs(unit, squares(bias, "mn3"))
-    nodes["cb"] = sizing.window[corner]["sink_v"]
-    nodes["vbnc"] = nodes["cb"] + m["cascode_n"].vgs(unit, squares(bias, "mn4"), vsb=nodes["cb"])
+    # the cascode-replica diode over its triode device sets vbnc
+    def replica_gate(cb):
+        return cb + m["cascode_n"].vgs(unit, squares(bias, "mn4"), vsb=cb)
+
+    nodes["cb"] = _solve(lambda cb: m["unit_n"].triode_current(squares(bias, "mn4b"), replica_gate(cb), 0.0, cb)
+                         - unit, 1e-3, 0.8)
+    nodes["vbnc"] = replica_gate(nodes["cb"])
     nodes["vbpc"] = vdd - m["diode_p"].vgs(unit, squares(bias, "mp5"))
     nodes["sp"] = nodes["sn"] = below(m["pair"], tail, squares(ota, "m1"), vcm)
     nodes["fn"] = nodes["fp"] = above(m["cascode_p"], sink, squares(ota, "m5a"), nodes["vbpc"])

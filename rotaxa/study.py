@@ -3,10 +3,9 @@ from pathlib import Path
 
 from . import cells
 from .figures import MeasurementError
+from .kits.characterise import CORNERS
 
 START, STOP, STEP = -0.3, 2.1, 0.05
-CORNERS = {"tt": ("tt", 1.8, 27.0), "ss": ("ss", 1.62, 125.0), "ff": ("ff", 1.98, -40.0),
-           "ss_cold": ("ss", 1.62, -40.0), "ff_hot": ("ff", 1.62, 125.0)}
 MODE_V = 0.05
 POINTS = int(round((STOP - START) / STEP)) + 1
 
