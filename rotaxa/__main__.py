@@ -91,9 +91,14 @@ def _layout_rules(arguments):
 def _element_table(arguments):
     design = load_design(arguments.design)
     prototype = elliptic_prototype(design.order, design.ripple_db, design.stopband_ratio)
-    rows = element_table.compare(synthesise_ladder(prototype))
     generator = f"python3 -m rotaxa element-table {arguments.design} {arguments.output}"
-    text = element_table.render(rows, prototype.stopband_db, generator=generator)
+    if element_table.describes(design):
+        rows = element_table.compare(synthesise_ladder(prototype))
+        text = element_table.render(rows, prototype.stopband_db, generator=generator)
+    else:
+        print(f"rotaxa element-table: no published table is known for {arguments.design}, so there is "
+              "nothing to compare its ladder with")
+        text = element_table.render_unpublished(design, prototype.stopband_db, generator)
     Path(arguments.output).write_text(text)
     print(f"wrote {arguments.output}")
     return 0

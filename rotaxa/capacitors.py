@@ -64,12 +64,16 @@ def candidate_sides(mim, ideal):
     largest_side = math.sqrt(largest_unit / mim.farad_per_um2) - mim.edge_growth_um
     steps = int(math.floor((largest_side - mim.min_side_um) / mim.grid_um + 1e-9))
     if steps < 0:
-        raise CapacitorError("the smallest capacitor is below two of the smallest MIM units")
+        raise CapacitorError(f"the smallest capacitor, {smallest * 1e15:.2f} fF, is below two of the smallest "
+                             f"MIM units ({2 * unit_farad(mim, mim.min_side_um) * 1e15:.2f} fF)")
     return [round(mim.min_side_um + i * mim.grid_um, 6) for i in range(steps + 1)]
 
 
-def choose_unit(ideal, replica_farad, mim, accept):
-    """Least-area rounded set that accept() passes, trying the smallest areas first"""
+def choose_unit(ideal, replica_farad, mim, accept, explain=None):
+    """Least-area rounded set that accept() passes, trying the smallest areas first
+
+    explain(sets), where given, says why every set failed.
+    """
     sets = [quantise(ideal, replica_farad, mim, side) for side in candidate_sides(mim, ideal)]
     sets.sort(key=lambda c: (c.area_um2, -c.side_um))
     tried = 0
@@ -77,4 +81,5 @@ def choose_unit(ideal, replica_farad, mim, accept):
         tried += 1
         if accept(capacitors):
             return capacitors, tried
-    raise CapacitorError(f"no MIM unit among {len(sets)} sizes keeps the figures after rounding")
+    reason = f"; {explain(sets)}" if explain else ""
+    raise CapacitorError(f"no MIM unit among {len(sets)} sizes keeps the figures after rounding{reason}")

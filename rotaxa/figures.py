@@ -112,15 +112,20 @@ def join_sweeps(sweeps):
     return frequencies[keep], values[keep]
 
 
-def judge(figures, limits):
-    """Rows of (name, value, bound, held) for every limit; a missing figure fails"""
+def judge(figures, limits, tolerance=None):
+    """Rows of (name, value, bound, held) for every limit; a missing figure fails
+
+    tolerance maps a figure's name to the amount by which it may pass its bound and still be held
+    to it, for figures that can tie with their limit.
+    """
     rows = []
     for name, (low, high) in limits.items():
         value = figures.get(name)
+        slack = (tolerance or {}).get(name, 0.0)
         held = value is not None and math.isfinite(value)
         if held and low is not None:
-            held = value >= low
+            held = value >= low - slack
         if held and high is not None:
-            held = value <= high
+            held = value <= high + slack
         rows.append((name, value, low, high, held))
     return rows

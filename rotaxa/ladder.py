@@ -3,22 +3,22 @@ from dataclasses import dataclass
 
 import numpy as np
 
-CELLS = ("G_in", "G_s", "G_1a", "G_1b", "G_1c", "G_1d", "G_2a", "G_2b", "G_2c", "G_2d", "G_l")
 
-# input node, inverted input, output node, inverted output for each cell
-SIGNAL_FLOW = {
-    "G_in": ("in", False, 1, False),
-    "G_s": (1, False, 1, True),
-    "G_1a": (1, False, 2, False),
-    "G_1b": (3, True, 2, False),
-    "G_1c": (2, False, 1, True),
-    "G_1d": (2, False, 3, False),
-    "G_2a": (3, False, 4, False),
-    "G_2b": (5, True, 4, False),
-    "G_2c": (4, False, 3, True),
-    "G_2d": (4, False, 5, False),
-    "G_l": (5, False, 5, True),
-}
+def inductors(order):
+    return (order - 1) // 2
+
+
+def signal_flow(order):
+    """Input node, inverted input, output node and inverted output of every cell of an odd-order ladder"""
+    flow = {"G_in": ("in", False, 1, False), "G_s": (1, False, 1, True)}
+    for j in range(1, inductors(order) + 1):
+        left, middle, right = 2 * j - 1, 2 * j, 2 * j + 1
+        flow[f"G_{j}a"] = (left, False, middle, False)
+        flow[f"G_{j}b"] = (right, True, middle, False)
+        flow[f"G_{j}c"] = (middle, False, left, True)
+        flow[f"G_{j}d"] = (middle, False, right, False)
+    flow["G_l"] = (order, False, order, True)
+    return flow
 
 
 @dataclass
@@ -30,21 +30,26 @@ class GmC:
     pole_hz: float = 0.0
     output_conductance: float = 0.0
 
+    @property
+    def order(self):
+        return len(self.node)
+
     def scaled(self, factor):
         return GmC(dict(self.node), dict(self.bridge), self.gm * factor, self.pole_hz,
                    self.output_conductance)
 
 
 def response(circuit, frequencies):
-    """Differential node 5 over differential input"""
+    """Differential last node over differential input"""
     frequencies = np.atleast_1d(np.asarray(frequencies, float))
+    order = circuit.order
     s = 2j * np.pi * frequencies
     pole = np.ones_like(s) if circuit.pole_hz <= 0 else 1.0 / (1 + s / (2 * np.pi * circuit.pole_hz))
-    matrix = np.zeros((len(s), 5, 5), complex)
-    source = np.zeros((len(s), 5), complex)
+    matrix = np.zeros((len(s), order, order), complex)
+    source = np.zeros((len(s), order), complex)
 
     # capacitors
-    for k in range(1, 6):
+    for k in range(1, order + 1):
         matrix[:, k - 1, k - 1] += s * circuit.node[k]
     for (a, b), value in circuit.bridge.items():
         matrix[:, a - 1, a - 1] += s * value
@@ -53,7 +58,7 @@ def response(circuit, frequencies):
         matrix[:, b - 1, a - 1] -= s * value
 
     # transconductors and their output conductance
-    for name, (inp, in_inverted, out, out_inverted) in SIGNAL_FLOW.items():
+    for inp, in_inverted, out, out_inverted in signal_flow(order).values():
         gm = circuit.gm * pole
         sign = (-1 if in_inverted else 1) * (-1 if out_inverted else 1)
         if inp == "in":
@@ -61,15 +66,16 @@ def response(circuit, frequencies):
         else:
             matrix[:, out - 1, inp - 1] -= sign * gm
         matrix[:, out - 1, out - 1] += circuit.output_conductance
-    return np.linalg.solve(matrix, source[..., None])[:, 4, 0]
+    return np.linalg.solve(matrix, source[..., None])[:, order - 1, 0]
 
 
 def from_ladder(ladder, resistance, edge_hz):
     """Ideal gm-C capacitances of a normalised ladder at one edge"""
     scale = 1.0 / (2 * np.pi * edge_hz * resistance)
-    c1, c3, c5 = (value * scale for value in ladder.shunt)
-    cl1, cl2 = (value * scale for value in ladder.series_l)
-    c2, c4 = (value * scale for value in ladder.series_c)
-    node = {1: c1, 2: cl1, 3: c3, 4: cl2, 5: c5}
-    bridge = {(1, 3): c2, (3, 5): c4}
-    return GmC(node, bridge, 1.0 / resistance)
+    node, bridge = {}, {}
+    for i, value in enumerate(ladder.shunt):
+        node[2 * i + 1] = value * scale
+    for j, (inductance, capacitance) in enumerate(zip(ladder.series_l, ladder.series_c), start=1):
+        node[2 * j] = inductance * scale
+        bridge[(2 * j - 1, 2 * j + 1)] = capacitance * scale
+    return GmC(dict(sorted(node.items())), bridge, 1.0 / resistance)

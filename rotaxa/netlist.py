@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from .ladder import SIGNAL_FLOW
+from .ladder import signal_flow
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -16,19 +16,29 @@ def render(template, **values):
     return ENVIRONMENT.get_template(template).render(pi=math.pi, **values)
 
 
-def net(node, side):
-    """Net of one half of a ladder node; node 5 is the output"""
+def net(node, side, order):
+    """Net of one half of a ladder node; the last node is the output"""
     if node == "in":
         return f"in{side}"
-    if node == 5:
+    if node == order:
         return f"out{side}"
     return f"n{node}{side}"
 
 
-def cell_pins(name):
-    inp, in_inverted, out, out_inverted = SIGNAL_FLOW[name]
-    inputs = [net(inp, "p"), net(inp, "n")]
-    outputs = [net(out, "p"), net(out, "n")]
+def node_name(k):
+    """C1, C3, ... on the capacitor nodes and CL1, CL2, ... on the inductor nodes"""
+    return f"C{k}" if k % 2 else f"CL{k // 2}"
+
+
+def bridge_name(key):
+    """C2, C4, ... across the inductors"""
+    return f"C{key[0] + 1}"
+
+
+def cell_pins(name, order):
+    inp, in_inverted, out, out_inverted = signal_flow(order)[name]
+    inputs = [net(inp, "p", order), net(inp, "n", order)]
+    outputs = [net(out, "p", order), net(out, "n", order)]
     if in_inverted:
         inputs.reverse()
     if out_inverted:
@@ -36,17 +46,14 @@ def cell_pins(name):
     return " ".join(inputs + outputs)
 
 
-NODE_NAMES = {1: "C1", 2: "CL1", 3: "C3", 4: "CL2", 5: "C5"}
-BRIDGE_NAMES = {(1, 3): "C2", (3, 5): "C4"}
-
-
 def ideal_ladder(name, circuit, source, pole_hz=0.0, output_conductance=0.0):
     """Ideal netlist of a differential ladder; bridge values are the differential ones"""
-    cells = [{"name": cell, "pins": cell_pins(cell)} for cell in SIGNAL_FLOW]
-    node_caps = [{"name": NODE_NAMES[k], "plus": net(k, "p"), "minus": net(k, "n"), "farad": c}
+    order = circuit.order
+    cells = [{"name": cell, "pins": cell_pins(cell, order)} for cell in signal_flow(order)]
+    node_caps = [{"name": node_name(k), "plus": net(k, "p", order), "minus": net(k, "n", order), "farad": c}
                  for k, c in sorted(circuit.node.items())]
-    bridge_caps = [{"name": BRIDGE_NAMES[k], "plus": net(k[0], ""), "minus": net(k[1], ""),
+    bridge_caps = [{"name": bridge_name(k), "plus": net(k[0], "", order), "minus": net(k[1], "", order),
                     "farad": 2 * c} for k, c in sorted(circuit.bridge.items())]
-    return render("lpf5_ideal.spice.j2", name=name, source=source, cells=cells,
+    return render("ladder_ideal.spice.j2", name=name, order=order, source=source, cells=cells,
                   node_caps=node_caps, bridge_caps=bridge_caps, gm=circuit.gm,
                   pole_hz=pole_hz, output_conductance=output_conductance)

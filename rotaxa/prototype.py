@@ -5,6 +5,15 @@ import numpy as np
 from numpy.polynomial import polynomial as P
 from scipy import signal, special
 
+from .ladder import from_ladder, response
+
+
+# the remainder check only catches a gross failure; the ladder's response is held to the prototype's
+REMAINDER_TOLERANCE = 1e-3
+# relative to the larger of the response and the stopband floor, about 0.009 dB at the floor
+RESPONSE_TOLERANCE = 1e-3
+CHECK_POINTS = 2001
+
 
 class SynthesisError(ValueError):
     pass
@@ -54,6 +63,17 @@ def elliptic_prototype(order, ripple_db, stopband_ratio):
                      np.real(numerator), np.real(denominator), zeros)
 
 
+def ladder_elements(ladder):
+    """Normalised elements by name, in ladder order from the source: C1, L1, C2, C3, L2, C4, ..."""
+    elements = {}
+    for i, shunt in enumerate(ladder.shunt):
+        elements[f"C{2 * i + 1}"] = shunt
+        if i < len(ladder.series_l):
+            elements[f"L{i + 1}"] = ladder.series_l[i]
+            elements[f"C{2 * i + 2}"] = ladder.series_c[i]
+    return elements
+
+
 def _mirror(coefficients):
     """p(-s) from ascending coefficients"""
     signs = (-1.0) ** np.arange(len(coefficients))
@@ -85,15 +105,15 @@ def _at(ascending, s):
 def _divide_exact(numerator, divisor):
     quotient, remainder = P.polydiv(numerator, divisor)
     scale = np.max(np.abs(numerator))
-    if remainder.size and np.max(np.abs(remainder)) > 1e-7 * scale:
+    if remainder.size and np.max(np.abs(remainder)) > REMAINDER_TOLERANCE * scale:
         raise SynthesisError("the ladder extraction left a remainder at a transmission zero")
     return quotient
 
 
 def synthesise_ladder(prototype):
     """Shunt-C-first ladder of an odd-order elliptic low-pass by zero shifting"""
-    if prototype.order != 5:
-        raise SynthesisError("the ladder synthesis handles the 5th-order elliptic low-pass")
+    if prototype.order % 2 == 0:
+        raise SynthesisError("the zero-shifting extraction builds odd-order ladders only")
     numerator = prototype.numerator[::-1].copy()
     denominator = prototype.denominator[::-1].copy()
     numerator /= denominator[-1]
@@ -144,4 +164,22 @@ def synthesise_ladder(prototype):
     for value in shunt + series_l + series_c:
         if not value > 0:
             raise SynthesisError("the ladder extraction gave a non-positive element")
-    return Ladder(shunt, series_l, series_c, load, zero_frequencies)
+    ladder = Ladder(shunt, series_l, series_c, load, zero_frequencies)
+    error = response_error(ladder, prototype)
+    if error > RESPONSE_TOLERANCE:
+        raise SynthesisError(f"the extracted ladder's response misses the prototype's by {error:.2e} of the "
+                             f"larger of the two and the stopband floor (tolerance {RESPONSE_TOLERANCE:g})")
+    return ladder
+
+
+def response_error(ladder, prototype):
+    """Largest difference of the ladder's response from the prototype's, against the stopband floor"""
+    omega = np.concatenate([np.linspace(0.0, 1.0, CHECK_POINTS),
+                            np.linspace(1.0, prototype.stopband_ratio, CHECK_POINTS)[1:],
+                            np.geomspace(prototype.stopband_ratio, 100.0, CHECK_POINTS)[1:]])
+    # normalised to 1 ohm and 1 rad/s; the double termination halves the voltage
+    circuit = from_ladder(ladder, 1.0, 1 / (2 * np.pi))
+    built = 2 * response(circuit, omega / (2 * np.pi))
+    _, wanted = signal.freqs(prototype.numerator, prototype.denominator, omega)
+    floor = 10 ** (-prototype.stopband_db / 20)
+    return float(np.max(np.abs(built - wanted) / np.maximum(np.abs(wanted), floor)))

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KITS = Path(__file__).parent / "kits"
+ORDERS = (3, 5, 7, 9)
 
 
 class SpecError(ValueError):
@@ -39,6 +40,31 @@ class Design:
     @property
     def stopband_hz(self):
         return self.edge_hz * self.stopband_ratio
+
+
+def ordinal(number):
+    if number % 100 in (11, 12, 13):
+        return f"{number}th"
+    return f"{number}{ {1: 'st', 2: 'nd', 3: 'rd'}.get(number % 10, 'th')}"
+
+
+def check_order(order, where):
+    """Refuse an order that the ladder synthesis does not build, with the reason"""
+    if order < 1:
+        raise SpecError(f"{where}: 'order' must be a positive whole number, not {order}")
+    if order == 1:
+        raise SpecError(f"{where}: a 1st-order low-pass has no transmission zero, so it has no elliptic "
+                        "response; give an odd order from 3 to 9")
+    if order % 2 == 0:
+        raise SpecError(
+            f"{where}: a {ordinal(order)}-order elliptic response cannot be built as a doubly terminated "
+            "ladder with equal terminations without the modified (type b or c) response, which Rotaxa "
+            "does not synthesise; give an odd order from 3 to 9")
+    if order > ORDERS[-1]:
+        raise SpecError(
+            f"{where}: orders above {ORDERS[-1]} are not synthesised, because the zero-shifting extraction "
+            "loses accuracy in double precision there (at a stopband ratio of 2, 11th-order ladders leave a "
+            "remainder at a transmission zero, and some 13th-order ladders miss their prototype's response)")
 
 
 def _read_toml(path):
@@ -117,6 +143,7 @@ def load_design(path):
     )
 
     # check ranges before any work is done
+    check_order(design.order, where)
     positive = ("ripple_db", "edge_hz", "attenuation_db", "resistance_ohm", "gm_s",
                 "tolerance_ripple_db", "tolerance_attenuation_db")
     for key in positive:

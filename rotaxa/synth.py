@@ -11,14 +11,17 @@ from scipy.optimize import brentq
 from . import element_table, figures, netlist, ngspice
 from .capacitors import CapacitorError, choose_unit
 from .ladder import from_ladder, response
-from .prototype import SynthesisError, elliptic_prototype, synthesise_ladder
-from .spec import SpecError
+from .prototype import SynthesisError, elliptic_prototype, ladder_elements, synthesise_ladder
+from .spec import SpecError, ordinal
 
 SWEEP_END_HZ = 100e6
 PASSBAND_GAIN_DB = 20 * math.log10(0.5)
 CUTOFF_TOLERANCE = 0.002
 GAIN_TOLERANCE_DB = 0.05
 ERROR_POINTS = 7
+# a figure this close to its limit counts as on it, because the unrounded ladder's ripple equals the
+# prototype's by construction and the model and ngspice differ from it by less
+TIE_DB = 1e-4
 
 
 @dataclass
@@ -74,7 +77,7 @@ def model_cutoff(circuit, frequencies=None, gain=None):
     return brentq(lambda f: figures.gain_db(response(circuit, [f]))[0] - level, low, high, xtol=1e-3)
 
 
-def _worst_over_error(circuit, design):
+def _worst_over_error(circuit, design, stop_early=True):
     """Worst ripple and attenuation for cutoff errors within the tolerance, ends first"""
     delta = design.cutoff_error
     errors = [-delta, delta] + list(np.linspace(-delta, delta, ERROR_POINTS)[1:-1])
@@ -83,43 +86,76 @@ def _worst_over_error(circuit, design):
         result = model_figures(circuit.scaled(1 + error), design)
         ripple = max(ripple, result["ripple_db"])
         attenuation = min(attenuation, result["atten_db"])
-        if ripple > design.tolerance_ripple_db or attenuation < design.tolerance_attenuation_db:
+        if stop_early and (ripple > design.tolerance_ripple_db + TIE_DB
+                           or attenuation < design.tolerance_attenuation_db - TIE_DB):
             break
     return ripple, attenuation
 
 
-def _holds(nominal, worst, design):
+def digits(value, limit):
+    """Decimals enough to show on which side of its limit a figure lies"""
+    for places in range(3, 9):
+        if f"{value:.{places}f}" != f"{limit:.{places}f}":
+            return places
+    return 9
+
+
+def _figure(value, limit, unit="dB"):
+    places = digits(value, limit)
+    return f"{value:.{places}f} {unit}", f"{limit:.{places}f} {unit}"
+
+
+def failed_checks(nominal, worst, design):
+    """The checks of a ladder that miss their limits, each as a phrase with its figure and limit"""
     ripple, attenuation = worst
-    return (nominal["ripple_db"] <= design.ripple_db
-            and nominal["atten_db"] >= design.attenuation_db
-            and ripple <= design.tolerance_ripple_db
-            and attenuation >= design.tolerance_attenuation_db)
+    error = f"for a cutoff error within +/-{design.cutoff_error:.1%}"
+    checks = [
+        ("nominal ripple", nominal["ripple_db"], design.ripple_db, "max"),
+        ("nominal attenuation", nominal["atten_db"], design.attenuation_db, "min"),
+        (f"worst ripple {error}", ripple, design.tolerance_ripple_db, "max"),
+        (f"worst attenuation {error}", attenuation, design.tolerance_attenuation_db, "min"),
+    ]
+    failed = []
+    for name, value, limit, sense in checks:
+        if sense == "max" and value > limit + TIE_DB:
+            figure, bound = _figure(value, limit)
+            failed.append(f"{name} {figure} is above its limit of {bound}")
+        elif sense == "min" and value < limit - TIE_DB:
+            figure, bound = _figure(value, limit)
+            failed.append(f"{name} {figure} is below its limit of {bound}")
+    return failed
 
 
 def synthesise(design, log=print):
     """Every number of the synthesis; raises SpecError before anything is written"""
+    highest = SWEEP_END_HZ / 10
+    if design.stopband_hz > highest:
+        raise SpecError(f"the stopband edge, {design.stopband_hz / 1e6:g} MHz, is above its limit of "
+                        f"{highest / 1e6:g} MHz, a decade below the {SWEEP_END_HZ / 1e6:g} MHz end of the AC sweeps")
     try:
         prototype = elliptic_prototype(design.order, design.ripple_db, design.stopband_ratio)
     except SynthesisError as error:
         raise SpecError(str(error)) from None
     if prototype.stopband_db < design.attenuation_db:
+        reached, limit = _figure(prototype.stopband_db, design.attenuation_db)
         raise SpecError(
-            f"no {design.order}th-order elliptic low-pass with {design.ripple_db:g} dB ripple reaches "
-            f"{design.attenuation_db:g} dB at a stopband ratio of {design.stopband_ratio:g} "
-            f"(it reaches {prototype.stopband_db:.2f} dB)")
+            f"no {ordinal(design.order)}-order elliptic low-pass with {design.ripple_db:g} dB ripple reaches "
+            f"{limit} at a stopband ratio of {design.stopband_ratio:g} (its minimum stopband attenuation "
+            f"is {reached})")
     log(f"prototype: order {design.order}, {design.ripple_db:g} dB ripple, stopband ratio "
         f"{design.stopband_ratio:g}")
-    log(f"  minimum stopband attenuation {prototype.stopband_db:.3f} dB "
-        f"(published K_S 53.875 dB)")
+    if element_table.describes(design):
+        published = element_table.load_published()["stopband_db"]
+        log(f"  minimum stopband attenuation {prototype.stopband_db:.3f} dB (published K_S {published} dB)")
+    else:
+        log(f"  minimum stopband attenuation {prototype.stopband_db:.3f} dB (no published figure is known "
+            "for this design)")
     try:
         ladder = synthesise_ladder(prototype)
     except SynthesisError as error:
         raise SpecError(str(error)) from None
     log("ladder, normalised to 1 ohm and 1 rad/s: " + ", ".join(
-        f"{name} {value:.6f}" for name, value in zip(
-            ("C1", "C2", "C3", "C4", "C5", "L1", "L2"),
-            (ladder.shunt[0], ladder.series_c[0], ladder.shunt[1], ladder.series_c[1],
-             ladder.shunt[2], ladder.series_l[0], ladder.series_l[1]))))
+        f"{name} {value:.6f}" for name, value in ladder_elements(ladder).items()))
 
     # design edge and the ideal capacitances
     design_edge = design.edge_hz * (1 + design.cutoff_error)
@@ -127,36 +163,55 @@ def synthesise(design, log=print):
     cutoff = model_cutoff(ideal)
     log(f"design edge: delta {design.cutoff_error:.1%}, edge {design_edge / 1e6:.4f} MHz, "
         f"-3 dB at {cutoff / 1e6:.4f} MHz ({cutoff / design_edge:.4f} times the edge)")
-    unrounded = _worst_over_error(ideal, design)
-    if not _holds(model_figures(ideal, design), unrounded, design):
-        raise SpecError(
-            f"the unrounded ladder does not hold {design.tolerance_ripple_db:g} dB ripple and "
-            f"{design.tolerance_attenuation_db:g} dB attenuation for a cutoff error of "
-            f"{design.cutoff_error:.1%} (it gives {unrounded[0]:.3f} dB and {unrounded[1]:.2f} dB)")
+    failed = failed_checks(model_figures(ideal, design), _worst_over_error(ideal, design, stop_early=False),
+                           design)
+    if failed:
+        raise SpecError("the unrounded ladder misses: " + "; ".join(failed))
 
     # replica integrator: unity gain at the design edge
     replica_farad = 1 / (2 * math.pi * design_edge * design.resistance_ohm)
 
-    def accept(capacitors):
-        circuit = capacitors.circuit(design.gm_s)
-        circuit = circuit.scaled(cutoff / model_cutoff(circuit))
-        nominal = model_figures(circuit, design)
-        if nominal["ripple_db"] > design.ripple_db or nominal["atten_db"] < design.attenuation_db:
-            return False
-        return _holds(nominal, _worst_over_error(circuit, design), design)
+    failures = {}
+
+    def misses(capacitors):
+        if capacitors.side_um not in failures:
+            circuit = capacitors.circuit(design.gm_s)
+            circuit = circuit.scaled(cutoff / model_cutoff(circuit))
+            nominal = model_figures(circuit, design)
+            failed = failed_checks(nominal, (-np.inf, np.inf), design)
+            failures[capacitors.side_um] = failed or failed_checks(nominal, _worst_over_error(circuit, design),
+                                                                   design)
+        return failures[capacitors.side_um]
+
+    def explain(sets):
+        nearest = min(sets, key=lambda c: len(misses(c)))
+        return f"the {nearest.side_um:.2f} um unit, which misses fewest checks, has " + "; ".join(misses(nearest))
 
     try:
-        capacitors, tried = choose_unit(ideal, replica_farad, design.mim, accept)
+        capacitors, tried = choose_unit(ideal, replica_farad, design.mim, lambda c: not misses(c), explain)
     except CapacitorError as error:
         raise SpecError(str(error)) from None
     gm_tuned = design.gm_s * cutoff / model_cutoff(capacitors.circuit(design.gm_s))
     rounded = capacitors.circuit(gm_tuned)
     nominal = model_figures(rounded, design)
-    worst = _worst_over_error(rounded, design)
+    worst = _worst_over_error(rounded, design, stop_early=False)
     replica_unity = gm_tuned / (2 * math.pi * capacitors.replica_farad)
-    comparison = element_table.compare(ladder)
+    comparison = element_table.compare(ladder) if element_table.describes(design) else None
     return Synthesis(design, prototype, ladder, design_edge, ideal, cutoff, capacitors, tried,
                      gm_tuned, replica_unity, nominal, worst[0], worst[1], comparison)
+
+
+def _side(value, limit, sense, unit="dB"):
+    """A figure, how far it lies from its limit and on which side"""
+    figure, bound = _figure(value, limit, unit)
+    places = digits(value, limit)
+    gap = f"{abs(value - limit):.{places}f} {unit}"
+    if value == limit:
+        return f"{figure}, on its limit"
+    inside = value < limit if sense == "max" else value > limit
+    side = ("under" if sense == "max" else "over") if inside else ("above" if sense == "max" else "below")
+    tie = "" if inside else f", within the {TIE_DB:g} dB tie tolerance"
+    return f"{figure}, {gap} {side} {bound}{tie}"
 
 
 def report_capacitors(synthesis, log=print):
@@ -164,16 +219,13 @@ def report_capacitors(synthesis, log=print):
     log(f"capacitor unit: {capacitors.side_um:.2f} um square {design.mim.device}, "
         f"{capacitors.unit_farad * 1e15:.1f} fF, {capacitors.pitch_um:.2f} um pitch; "
         f"{capacitors.units} units, {capacitors.area_um2:,.0f} um2 "
-        f"(least area of {synthesis.sizes_tried} sizes tried)")
+        f"(the least area that keeps the figures; {synthesis.sizes_tried} "
+        f"size{'' if synthesis.sizes_tried == 1 else 's'} tried, smallest area first)")
     log(f"tolerance left for cutoff errors within +/-{design.cutoff_error:.1%}: "
-        f"ripple {synthesis.worst_ripple_db:.3f} dB, {design.tolerance_ripple_db - synthesis.worst_ripple_db:.3f} dB "
-        f"under {design.tolerance_ripple_db:g} dB; attenuation {synthesis.worst_attenuation_db:.2f} dB, "
-        f"{synthesis.worst_attenuation_db - design.tolerance_attenuation_db:.2f} dB over "
-        f"{design.tolerance_attenuation_db:g} dB")
-    log(f"at the nominal cutoff: ripple {synthesis.nominal['ripple_db']:.3f} dB, "
-        f"{design.ripple_db - synthesis.nominal['ripple_db']:.3f} dB under {design.ripple_db:g} dB; "
-        f"attenuation {synthesis.nominal['atten_db']:.2f} dB, "
-        f"{synthesis.nominal['atten_db'] - design.attenuation_db:.2f} dB over {design.attenuation_db:g} dB")
+        f"ripple {_side(synthesis.worst_ripple_db, design.tolerance_ripple_db, 'max')}; "
+        f"attenuation {_side(synthesis.worst_attenuation_db, design.tolerance_attenuation_db, 'min')}")
+    log(f"at the nominal cutoff: ripple {_side(synthesis.nominal['ripple_db'], design.ripple_db, 'max')}; "
+        f"attenuation {_side(synthesis.nominal['atten_db'], design.attenuation_db, 'min')}")
     log(f"transconductors tuned to gm = {synthesis.gm_tuned * 1e6:.3f} uS for a -3 dB frequency "
         f"of {synthesis.cutoff_hz / 1e6:.4f} MHz")
     log("fully differential capacitor set:")
@@ -185,17 +237,18 @@ def report_capacitors(synthesis, log=print):
 
 def capacitor_rows(synthesis):
     capacitors, ideal = synthesis.capacitors, synthesis.ideal
+    order = ideal.order
     rows = []
-    for k, name in netlist.NODE_NAMES.items():
+    for k in sorted(capacitors.node_units):
         units = capacitors.node_units[k]
-        rows.append({"name": name, "kind": "floating",
-                     "between": f"{netlist.net(k, 'p')}-{netlist.net(k, 'n')}", "units": units,
+        rows.append({"name": netlist.node_name(k), "kind": "floating",
+                     "between": f"{netlist.net(k, 'p', order)}-{netlist.net(k, 'n', order)}", "units": units,
                      "farad": units * capacitors.unit_farad, "ideal": ideal.node[k]})
-    for key, name in netlist.BRIDGE_NAMES.items():
+    for key in sorted(capacitors.bridge_units):
         units = capacitors.bridge_units[key]
-        rows.append({"name": "2" + name, "kind": "bridging",
-                     "between": f"{netlist.net(key[0], 'p')}-{netlist.net(key[1], 'p')}, "
-                                f"{netlist.net(key[0], 'n')}-{netlist.net(key[1], 'n')}",
+        rows.append({"name": "2" + netlist.bridge_name(key), "kind": "bridging",
+                     "between": f"{netlist.net(key[0], 'p', order)}-{netlist.net(key[1], 'p', order)}, "
+                                f"{netlist.net(key[0], 'n', order)}-{netlist.net(key[1], 'n', order)}",
                      "units": units, "farad": units * capacitors.unit_farad,
                      "ideal": 2 * ideal.bridge[key]})
     rows.append({"name": "C_rep", "kind": "floating", "between": "rep_outp-rep_outn",
@@ -205,13 +258,18 @@ def capacitor_rows(synthesis):
 
 
 def report_comparison(synthesis, log=print):
+    if synthesis.comparison is None:
+        log("element table: no published table is known for this design, so there is nothing to compare")
+        return
     disagreeing = [row for row in synthesis.comparison if not row.agrees]
     log(f"element table: {len(disagreeing)} of {len(synthesis.comparison)} entries disagree with "
         "the published Table 2 (listed, never adjusted):")
     for row in disagreeing:
+        other = element_table.reading(row)
         log(f"  {element_table.STAGES[row.stage]:<28} {row.element:<4} published {row.printed} {row.unit}, "
             f"Rotaxa {row.computed / element_table.SCALE[row.unit]:.6g} {row.unit} "
-            f"({element_table._percent(row.relative)})")
+            f"({element_table._percent(row.relative)}{'; read as ' + other if other else ''}); "
+            f"{element_table.KINDS[row.kind]}")
 
 
 def summary(synthesis):
@@ -222,8 +280,7 @@ def summary(synthesis):
         "prototype": {"order": design.order, "ripple_db": design.ripple_db,
                       "stopband_ratio": design.stopband_ratio,
                       "stopband_db": synthesis.prototype.stopband_db},
-        "ladder": {"shunt": synthesis.ladder.shunt, "series_l": synthesis.ladder.series_l,
-                   "series_c": synthesis.ladder.series_c, "load": synthesis.ladder.load,
+        "ladder": {"elements": ladder_elements(synthesis.ladder), "load": synthesis.ladder.load,
                    "zeros": synthesis.ladder.zero_frequencies},
         "edge_hz": design.edge_hz,
         "cutoff_error": design.cutoff_error,
@@ -240,6 +297,9 @@ def summary(synthesis):
         "model": {"nominal": synthesis.nominal, "worst_ripple_db": synthesis.worst_ripple_db,
                   "worst_atten_db": synthesis.worst_attenuation_db},
     }
+
+
+IDEAL_TOLERANCE = {"ripple_db": TIE_DB, "atten_db": TIE_DB}
 
 
 def ideal_limits(synthesis):
@@ -296,8 +356,12 @@ def write(synthesis, folder, source):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "synth.json").write_text(json.dumps(summary(synthesis), indent=2, default=float) + "\n")
-    (folder / "element_table.md").write_text(
-        element_table.render(synthesis.comparison, synthesis.prototype.stopband_db))
+    generator = f"python3 -m rotaxa synth {source}"
+    if synthesis.comparison is None:
+        text = element_table.render_unpublished(synthesis.design, synthesis.prototype.stopband_db, generator)
+    else:
+        text = element_table.render(synthesis.comparison, synthesis.prototype.stopband_db, generator=generator)
+    (folder / "element_table.md").write_text(text)
     name = synthesis.design.name
     (folder / f"{name}_ideal.spice").write_text(
         netlist.ideal_ladder(name, synthesis.rounded, source))
@@ -313,10 +377,13 @@ def run(design, folder, source, log=print):
     log("ideal AC run in ngspice")
     measured = run_ideal(Path(folder) / "ac", design.name, synthesis.rounded, source,
                          design.edge_hz, design.stopband_hz)
-    rows = figures.judge(measured, ideal_limits(synthesis))
+    rows = figures.judge(measured, ideal_limits(synthesis), IDEAL_TOLERANCE)
+    log(f"  ripple and attenuation within {TIE_DB:g} dB of their limits count as on them")
     for name, value, low, high, held in rows:
+        places = max(digits(value, bound) for bound in (low, high) if bound is not None)
         bound = " and ".join(part for part in (
-            f">= {low:.6g}" if low is not None else "", f"<= {high:.6g}" if high is not None else "") if part)
-        log(f"  {name:<17} {value:.6g}  ({bound})  {'met' if held else 'MISSED'}")
+            f">= {low:.{places}f}" if low is not None else "",
+            f"<= {high:.{places}f}" if high is not None else "") if part)
+        log(f"  {name:<17} {value:.{places}f}  ({bound})  {'met' if held else 'MISSED'}")
     (Path(folder) / "ideal_ac.json").write_text(json.dumps(measured, indent=2) + "\n")
     return synthesis, measured, all(row[-1] for row in rows)

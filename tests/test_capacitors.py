@@ -61,3 +61,11 @@ def test_least_area_wins_in_either_order(mim, ladder_at_edge, larger_side_smalle
 def test_no_passing_unit_fails(mim, ladder_at_edge):
     with pytest.raises(CapacitorError, match="no MIM unit"):
         choose_unit(ladder_at_edge, 3e-12, mim, lambda capacitors: False)
+
+
+def test_failed_search_says_why(mim, ladder_at_edge):
+    with pytest.raises(CapacitorError, match="no MIM unit among .* sizes keeps the figures after rounding; "
+                                             "every unit misses") as raised:
+        choose_unit(ladder_at_edge, 3e-12, mim, lambda capacitors: False,
+                    lambda sets: f"every unit misses, {len(sets)} of them")
+    print(raised.value)

@@ -89,6 +89,13 @@ def test_garbled_responses_fail(frequencies, gain):
         figures.passband_gain_db(frequencies, gain)
 
 
+@pytest.mark.parametrize("response", [[1.0, 0.0], [0j, 0.5 - 0.5j]])
+def test_zero_magnitude_fails(response):
+    print(response)
+    with pytest.raises(MeasurementError, match="zero magnitude"):
+        figures.gain_db(response)
+
+
 def test_judge_just_past_each_bound():
     limits = {"ripple_db": (None, 1.0), "atten_db": (40.0, None), "cutoff_hz": (1.0, 2.0)}
     inside = {"ripple_db": 0.999, "atten_db": 40.001, "cutoff_hz": 1.5}
@@ -137,4 +144,18 @@ def test_sweeps_join_without_repeating_shared_points():
     second = (np.array([2.0, 3.0]), np.array([2, 3], complex))
     frequencies, values = figures.join_sweeps([second, first])
     assert list(frequencies) == [1.0, 2.0, 3.0]
+    assert list(values) == [1, 2, 3]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_sweeps_join_points_exactly_at_the_tolerance(order):
+    # pick a pair whose spacing is exactly 1e-12 of the later frequency in floating point
+    later = 1e12 / 2 ** 14
+    earlier = later - 2.0 ** -14
+    assert later - earlier == 1e-12 * later
+    first = (np.array([1.0, earlier]), np.array([1, 2], complex))
+    second = (np.array([later, 1e8]), np.array([5, 3], complex))
+    frequencies, values = figures.join_sweeps([second, first] if order else [first, second])
+    print(list(frequencies))
+    assert list(frequencies) == [1.0, earlier, 1e8]
     assert list(values) == [1, 2, 3]

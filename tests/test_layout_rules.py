@@ -8,7 +8,7 @@ from rotaxa import layout_rules
 from rotaxa.layout_rules import RuleError
 
 
-def write_gds(path, ring="closed", well=True, well_ring=True):
+def write_gds(path, ring="closed", well=True, well_ring=True, p_diffusion=True):
     """A small cell: n diffusion, p diffusion in a well, and the rings asked for (nm)"""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -29,8 +29,9 @@ def write_gds(path, ring="closed", well=True, well_ring=True):
             box(layout_rules.PSDM, *band)
     if well:
         box(layout_rules.NWELL, 6000, 6000, 16000, 16000)
-        box(layout_rules.DIFF, 9000, 9000, 12000, 10000)
-        box(layout_rules.PSDM, 8900, 8900, 12100, 10100)
+        if p_diffusion:
+            box(layout_rules.DIFF, 9000, 9000, 12000, 10000)
+            box(layout_rules.PSDM, 8900, 8900, 12100, 10100)
         if well_ring:
             for band in [(6500, 6500, 15500, 6900), (6500, 15100, 15500, 15500), (6500, 6500, 6900, 15500),
                          (15100, 6500, 15500, 15500)]:
@@ -60,6 +61,14 @@ def test_cell_without_a_well_needs_no_well_ring(tmp_path):
     assert layout_rules.check_rings(write_gds(tmp_path / "toy.gds", well=False), "toy") == []
 
 
+@pytest.mark.parametrize("well_ring", [True, False])
+def test_well_without_p_diffusion_needs_no_well_ring(tmp_path, well_ring):
+    path = write_gds(tmp_path / "toy.gds", well_ring=well_ring, p_diffusion=False)
+    messages = layout_rules.check_rings(path, "toy")
+    print(well_ring, messages)
+    assert messages == []
+
+
 @pytest.mark.parametrize("name", ["absent.gds", "empty.gds"])
 def test_missing_layout_or_cell_fails(tmp_path, name):
     if name == "empty.gds":
@@ -82,6 +91,8 @@ def plan(*names):
     (("dummy", "m2", "m1", "m1", "m2", "dummy"), False),
     (("dummy", "m1", "m1", "m2", "m2", "dummy"), False),
     (("m1", "m2", "m2", "m1", "dummy"), False),
+    (("m1", "m1", "m2", "m2", "m1", "dummy"), False),
+    (("dummy", "m1", "m2", "m2", "m1", "m1"), False),
 ])
 def test_pair_order_and_dummies(monkeypatch, names, held):
     monkeypatch.setattr(layout_rules, "plan_layout", lambda description: plan(*names))

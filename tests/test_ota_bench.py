@@ -1,4 +1,5 @@
-"""The ota bench's search on stand-in cells"""
+"""The ota bench's search and figures on stand-in cells"""
+import math
 import re
 
 import pytest
@@ -47,3 +48,54 @@ def test_leaving_the_mode_prints_no_figure(root, tmp_path):
     print(f"mode left above 1.5 V: figures {sorted(figures)}")
     assert "vtune_v" not in figures
     assert figures["gm_monotonic"] == 0
+
+
+def differential(output_resistance, common_mode_resistance):
+    """Resistance between outp and outn, with both common-mode resistors in series across it"""
+    return 1 / (1 / output_resistance + 1 / (2 * common_mode_resistance))
+
+
+# one case with the lag ahead, one with the lead ahead
+@pytest.mark.parametrize("pole_hz, output_resistance", [(1.5e9, 20e6), (2e9, 10e6)])
+def test_phase_error_is_lag_less_lead(root, tmp_path, pole_hz, output_resistance):
+    resistance = differential(output_resistance, 1e12)
+    figures = bench(root, tmp_path, pole_time=1 / (2 * math.pi * pole_hz),
+                    output_resistance=output_resistance, common_mode_resistance=1e12)
+    lag = math.degrees(math.atan(2.5e6 / pole_hz))
+    lead = math.degrees(1 / (50e-6 * resistance))
+    hand = abs(lag - lead)
+    print(f"pole {pole_hz / 1e9:g} GHz, rout {resistance / 1e6:.4f} MOhm: lag {lag:.6f} deg, lead {lead:.6f} deg, "
+          f"bench {figures['phase_err_deg']:.6f} deg, hand {hand:.6f} deg")
+    # The bisection leaves gm within 1.2e-4 of 50 uS, which moves the lead by under 2e-5 deg.
+    assert figures["phase_err_deg"] == pytest.approx(hand, abs=1e-4)
+
+
+@pytest.mark.parametrize("output_resistance, common_mode_resistance", [(20e6, 1e12), (40e6, 1e12), (20e6, 1e6)])
+def test_output_resistance_is_differential(root, tmp_path, output_resistance, common_mode_resistance):
+    figures = bench(root, tmp_path, output_resistance=output_resistance,
+                    common_mode_resistance=common_mode_resistance)
+    hand = differential(output_resistance, common_mode_resistance) / 1e6
+    print(f"rout {output_resistance / 1e6:g} MOhm, common mode {common_mode_resistance / 1e6:g} MOhm each: "
+          f"bench {figures['rout_mohm']:g} MOhm, hand {hand:.6g} MOhm")
+    assert figures["rout_mohm"] == pytest.approx(hand, rel=1e-5)
+
+
+@pytest.mark.parametrize("tail_current", [57e-6, 100e-6])
+def test_gm_deviation_of_a_tanh_pair(root, tmp_path, tail_current):
+    figures = bench(root, tmp_path, tail_current=tail_current)
+    hand = 100 * math.tanh(2 * 50e-6 * 0.1 / tail_current) ** 2
+    # The 5 mV central difference reads the slope at 0 V low by (a h)^2 / 3 relative, a = 2 gm / itail.
+    tolerance = 100 * (2 * 50e-6 * 0.005 / tail_current) ** 2 / 3
+    print(f"tail {tail_current * 1e6:g} uA: bench {figures['gm_dev_pct']:.5f} %, hand {hand:.5f} %, "
+          f"tolerance {tolerance:.5f} %")
+    assert figures["gm_dev_pct"] == pytest.approx(hand, abs=tolerance)
+
+
+# rising and falling, unequal at the two ends
+@pytest.mark.parametrize("cell_current, cell_current_slope", [(20e-6, 5e-6), (30e-6, -5e-6)])
+def test_cell_current_is_largest_over_vtune(root, tmp_path, cell_current, cell_current_slope):
+    figures = bench(root, tmp_path, cell_current=cell_current, cell_current_slope=cell_current_slope)
+    hand = max(cell_current, cell_current + cell_current_slope * 1.8) * 1e6
+    print(f"idd {cell_current * 1e6:g} uA {cell_current_slope * 1e6:+g} uA/V vtune: "
+          f"bench {figures['icell_ua']:g} uA, hand {hand:g} uA")
+    assert figures["icell_ua"] == pytest.approx(hand, abs=1e-3)

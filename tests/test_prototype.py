@@ -4,8 +4,8 @@ import pytest
 from scipy import signal
 
 from rotaxa.ladder import from_ladder, response
-from rotaxa.prototype import (SynthesisError, _polynomial_sqrt, elliptic_prototype,
-                              stopband_attenuation, synthesise_ladder)
+from rotaxa.prototype import (RESPONSE_TOLERANCE, Ladder, SynthesisError, _polynomial_sqrt,
+                              elliptic_prototype, response_error, stopband_attenuation, synthesise_ladder)
 
 
 def test_attenuation_beside_published_ks(prototype):
@@ -54,9 +54,18 @@ def test_bad_prototype_arguments(order, ripple, ratio):
         elliptic_prototype(order, ripple, ratio)
 
 
-def test_other_orders_are_refused():
-    with pytest.raises(SynthesisError, match="5th-order"):
-        synthesise_ladder(elliptic_prototype(3, 1.0, 1.5))
+def test_even_orders_are_refused():
+    with pytest.raises(SynthesisError, match="odd-order"):
+        synthesise_ladder(elliptic_prototype(4, 1.0, 1.5))
+
+
+def test_response_check_catches_a_wrong_element(ladder, prototype):
+    damaged = Ladder(list(ladder.shunt), list(ladder.series_l), list(ladder.series_c), ladder.load,
+                     ladder.zero_frequencies)
+    damaged.shunt[1] *= 1.01
+    error = response_error(damaged, prototype)
+    print(f"C3 one percent high: error {error:.2e}, clean {response_error(ladder, prototype):.1e}")
+    assert error > RESPONSE_TOLERANCE > response_error(ladder, prototype)
 
 
 def test_polynomial_root_of_a_square():

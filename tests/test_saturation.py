@@ -53,6 +53,13 @@ def test_pmos_margin_uses_the_magnitude(saturation):
     assert margin == pytest.approx(0.1)
 
 
+def test_three_part_device_names_are_read(saturation):
+    text = log([BASE]).replace(".msky130_fd_p", "")
+    margin, _, device = saturation.worst_margin(text, NETLIST)
+    print(f"least margin {margin * 1e3:.0f} mV at {device}")
+    assert margin == pytest.approx(0.1) and device == "x1"
+
+
 @pytest.mark.parametrize("text", [
     "no tables at all\n",
     log([{"x0": (0.5, 0.1)}]),

@@ -81,3 +81,16 @@ def test_committed_element_table_is_current(root, tmp_path):
     committed = (root / "doc" / "element_table.md").read_text()
     fresh = output.read_text().replace(str(output), "doc/element_table.md")
     assert committed == fresh
+
+
+def test_lpf5_figures_are_unchanged(synthesised):
+    result, folder = synthesised
+    summary = json.loads((folder / "synth.json").read_text())
+    measured = json.loads((folder / "ideal_ac.json").read_text())
+    print(f"{summary['prototype']['stopband_db']:.3f} dB, ripple {measured['ripple_db']:.3f} dB, "
+          f"attenuation {measured['atten_db']:.2f} dB, {summary['unit']['units']} units")
+    assert round(summary["prototype"]["stopband_db"], 3) == 53.875
+    assert round(measured["ripple_db"], 3) == 0.930
+    assert round(measured["atten_db"], 2) == 49.03
+    assert summary["unit"]["units"] == 144
+    assert "5th" in result.stdout or "order 5" in result.stdout

@@ -5,19 +5,36 @@
 .param gm_floor = 0
 .param dip_depth = 0
 .param mode_step = 0
+.param pole_time = 0
+.param output_resistance = 20meg
+.param common_mode_resistance = 1meg
+.param tail_current = 1
+.param cell_current = 20u
+.param cell_current_slope = 0
 .model standin_n nmos level=1
 
 .subckt gm_ota inp inn outp outn vtune vcm vbn vbnc vbpc vdd vss
-bgm outn outp i = (gm_floor + gm_top * (v(vtune) + 0.3) / 2.4 - dip_depth * exp(-((v(vtune) - 1.05) / 0.03) ^ 2)) * (v(inp) - v(inn))
-rout outp outn 20meg
+* input pole
+* With the 1 ohm resistor, pole_time is the time constant, 1 / (2 pi fp) for a pole at fp.
+ein drive vss inp inn 1
+rpole drive slow 1
+cpole slow vss {pole_time}
+
+* tanh pair
+* A tail current of 1 A keeps the pair linear over every input the bench applies.
+bgm outn outp i = tail_current / 2 * tanh(2 * (gm_floor + gm_top * (v(vtune) + 0.3) / 2.4 - dip_depth * exp(-((v(vtune) - 1.05) / 0.03) ^ 2)) * v(slow) / tail_current)
+rout outp outn {output_resistance}
+
 * common mode: each output tied to vcm, shifted by mode_step above vtune = 1.5 V
 bshift shift vss v = mode_step * (v(vtune) > 1.5 ? 1 : 0)
 ecm cm vss vol = v(vcm) + v(shift)
-rcmp outp cm 1meg
-rcmn outn cm 1meg
-* one transistor for the saturation tables
-mstandin vdd vdd vss vss standin_n w=1u l=1u
-idd vdd vss 20u
+rcmp outp cm {common_mode_resistance}
+rcmn outn cm {common_mode_resistance}
+
+* supply current
+* The transistor only fills the saturation tables, and its gate at vss keeps it off.
+mstandin vdd vss vss vss standin_n w=1u l=1u
+bdd vdd vss i = cell_current + cell_current_slope * v(vtune)
 .ends gm_ota
 
 .subckt gm_bias vbn vbnc vbpc vcm vdd vss

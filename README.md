@@ -31,8 +31,8 @@ A filter is specified in a TOML file under designs/. The channel-select filter r
 | Key | Value | Meaning |
 |---|---|---|
 | kit | sky130A | process kit whose MIM data the synthesis uses |
-| filter.order | 5 | elliptic order (the ladder synthesis handles 5) |
-| filter.ripple_db | 1.0 | prototype ripple, and the ideal run's ripple limit |
+| filter.order | 5 | elliptic order; the synthesis builds the odd orders 3, 5, 7 and 9 and refuses every other order with its reason |
+| filter.ripple_db | 1.0 | prototype ripple, and the ideal run's ripple limit (a figure within 1e-4 dB of it counts as on it) |
 | filter.edge_hz | 2.5e6 | ripple-band edge |
 | filter.stopband_ratio | 1.5 | stopband edge over ripple-band edge |
 | filter.attenuation_db | 40 | minimum attenuation from the stopband edge |
@@ -46,21 +46,23 @@ Run the synthesis with
 python3 -m rotaxa synth designs/lpf5.toml
 ```
 
-It computes the elliptic prototype with scipy.signal, synthesises the doubly terminated ladder from the transfer function by zero shifting, places the design edge delta above the specified edge, and chooses the MIM unit. Every capacitor is rounded to whole units (floating capacitors to an even count, for two halves of opposite plate orientation), and the unit with the least total array area is taken among those whose rounded ladder keeps the ideal figures at the nominal cutoff and the tolerance figures for any cutoff error within plus or minus delta. The transconductors are then tuned so that the rounded ladder's -3 dB frequency is the unrounded one, which sets the replica's unity-gain target.
+It computes the elliptic prototype with scipy.signal, synthesises the doubly terminated ladder from the transfer function by zero shifting, checks the ladder's response against the prototype's, places the design edge delta above the specified edge, and chooses the MIM unit. A ladder of order N has (N - 1) / 2 inductors and 2N + 1 transconductors. Its capacitor nodes carry C1, C3, ... CN, its inductor nodes CL1, CL2, ..., and the bridging capacitors C2, C4, ... lie across the inductors. The last node is the output.
+
+An even order is refused, because an even-order elliptic response can be built as a doubly terminated ladder with equal terminations only in its modified (type b or c) form, which Rotaxa does not synthesise. Orders above 9 are refused because the extraction loses accuracy in double precision there. Every capacitor is rounded to whole units (floating capacitors to an even count, for two halves of opposite plate orientation), and the unit with the least total array area is taken among those whose rounded ladder keeps the ideal figures at the nominal cutoff and the tolerance figures for any cutoff error within plus or minus delta. The transconductors are then tuned so that the rounded ladder's -3 dB frequency is the unrounded one, which sets the replica's unity-gain target.
 
 The step writes build/synth/lpf5/:
 
 | File | Contents |
 |---|---|
 | synth.json | prototype, ladder, design edge, unit, capacitor set, replica target, model figures |
-| lpf5_ideal.spice | the ladder with the eleven transconductors as ideal voltage-controlled current sources |
+| lpf5_ideal.spice | the ladder with its transconductors (eleven for order 5) as ideal voltage-controlled current sources |
 | element_table.md | comparison with the published element table |
 | ac/ | the ideal AC run (deck, ngspice output and log) |
 | ideal_ac.json | the four figures of that run |
 
-The ideal AC run must meet four figures, measured by Rotaxa from the ngspice output: ripple of at most filter.ripple_db from DC to the edge (the edge itself is in the sweep), attenuation of at least filter.attenuation_db from the stopband edge to 100 MHz against the passband maximum, the -3 dB frequency within 0.2% of the synthesised value, and the -6.02 dB passband gain of the double termination. The command exits with 1 when a figure is missed and with 2, writing nothing, when the specification is wrong or cannot be met.
+The ideal AC run must meet four figures, measured by Rotaxa from the ngspice output: ripple of at most filter.ripple_db from DC to the edge (the edge itself is in the sweep), attenuation of at least filter.attenuation_db from the stopband edge to 100 MHz against the passband maximum, the -3 dB frequency within 0.2% of the synthesised value, and the -6.02 dB passband gain of the double termination. The command exits with 1 when a figure is missed and with 2, writing nothing, when the specification is wrong or cannot be met. A refusal names each check that failed, with its figure and its limit, and no other. Because the unrounded ladder's ripple equals the prototype's, ripple and attenuation within 1e-4 dB of a limit count as on it, and the figures are printed with enough digits to show on which side they lie.
 
-The comparison with "The Design of A CMOS Gm-C Lowpass Filter with Variable Cutoff Frequency for Direct Conversion Receiver", Table 2, is committed as doc/element_table.md and is rewritten by `make element-table`.
+The published K_S and the comparison with "The Design of A CMOS Gm-C Lowpass Filter with Variable Cutoff Frequency for Direct Conversion Receiver", Table 2, belong to the design that the paper describes (order 5, 1 dB ripple, stopband ratio 1.5). Its comparison is committed as doc/element_table.md and is rewritten by `make element-table`. It reads each disagreeing entry also in the unit prefix nearest the computed value, so that a misprinted unit is told apart from a value that disagrees. For any other design the synthesis prints its own minimum stopband attenuation and says that no published figure is known, and the element-table step says that it has no published table to compare with.
 
 ## Sizing and laying out the cells
 
