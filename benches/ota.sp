@@ -1,5 +1,5 @@
 * gm_ota characterisation at the vtune that gives gm_target
-xbias vbn vbnc vbpc vcm vdd 0 gm_bias
+xbias vtune vc1 vc2 vcm vbnc vbpc vdd 0 gm_bias
 vdd vdd 0 {vdd}
 vtune vtune 0 0.9
 * the target as a node voltage, read once in the control block
@@ -7,7 +7,7 @@ vtarget target 0 {gm_target}
 ecm cmb 0 vcm 0 1
 
 * xa: gm, its phase and the cell current, outputs shorted to vcm above a few hertz
-xa ina inb oa ob vtune vcm vbn vbnc vbpc vdda 0 gm_ota
+xa ina inb oa ob vc1 vc2 vcm vbnc vbpc vdda 0 gm_ota
 vdda vdda 0 {vdd}
 eina ina sa vcm 0 1
 einb inb sb vcm 0 1
@@ -19,14 +19,14 @@ cob ob vb 1
 vob vb cmb 0
 
 * xr: differential output resistance, inputs at vcm and outputs driven through large capacitors
-xr vcm vcm ra rb vtune vcm vbn vbnc vbpc vdd 0 gm_ota
+xr vcm vcm ra rb vc1 vc2 vcm vbnc vbpc vdd 0 gm_ota
 cra ra rda 1
 vra rda cmb dc 0 ac 0.5
 crb rb rdb 1
 vrb rdb cmb dc 0 ac 0.5 180
 
 * xl: large-signal gm, outputs held at vcm and a swept differential input
-xl inl inm ol om vtune vcm vbn vbnc vbpc vdd 0 gm_ota
+xl inl inm ol om vc1 vc2 vcm vbnc vbpc vdd 0 gm_ota
 vdiff diff 0 0
 einl inl cmb diff 0 0.5
 einm inm cmb diff 0 -0.5
@@ -52,6 +52,10 @@ let rout = 0
 let spread = 0
 let icell = 0
 let opposite = 0
+let low = 0
+let high = 0
+let low_mode = 0
+let high_mode = 0
 
 op
 let const.target = v(target)
@@ -71,10 +75,31 @@ while const.vt < const.vhigh + 0.025
   if const.gm < const.previous - const.target * 1e-4
     let const.rising = 0
   end
+  * keep gm at the ends of the control range, 0 V and 1.8 V
+  if abs(const.vt) < 0.01
+    let const.low = const.gm
+    let const.low_mode = const.offset <= 0.05
+  end
+  if abs(const.vt - 1.8) < 0.01
+    let const.high = const.gm
+    let const.high_mode = const.offset <= 0.05
+  end
   let const.previous = const.gm
   let const.vt = const.vt + 0.05
 end
 echo "gm_monotonic = $&const.rising"
+if const.low_mode
+  let gm_low_us = const.low * 1e6
+  echo "gm_low_us = $&gm_low_us"
+else
+  echo "ota: the cell leaves its mode at vtune 0 V"
+end
+if const.high_mode
+  let gm_high_us = const.high * 1e6
+  echo "gm_high_us = $&gm_high_us"
+else
+  echo "ota: the cell leaves its mode at vtune 1.8 V"
+end
 
 * bracket, then bisect in a fixed number of steps, checking the mode at each
 let const.vt = const.vlow

@@ -17,14 +17,43 @@ def devices_meant_saturated(netlist_text, cell=CELL):
     match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise MarginError(f"no subcircuit {cell} in the netlist")
-    kept = {}
-    for line in match.group(0).splitlines():
+    lines = match.group(0).splitlines()
+    inputs = [port.lower() for port in lines[0].split()[2:4]]
+    if len(inputs) < 2:
+        raise MarginError(f"{cell} has fewer than two ports")
+
+    # read the transistors
+    devices = {}
+    for line in lines[1:]:
         fields = line.split()
         if not fields or not fields[0].lower().startswith("x") or len(fields) < 6:
             continue
         name, drain, gate, source = (field.lower() for field in fields[:4])
-        # drop shorted dummies, capacitors on one diffusion net and the triode range device
-        if drain == source or gate == "vtune":
+        devices[name] = (drain, gate, source)
+
+    # find the input pair
+    # Take both diffusion nets of every input device, because extraction
+    # writes a transistor's drain and source in either order.
+    halves = [set(), set()]
+    for drain, gate, source in devices.values():
+        for half, port in zip(halves, inputs):
+            if gate == port:
+                half.update((drain, source))
+    for half, port in zip(halves, inputs):
+        if not half:
+            raise MarginError(f"no input pair in {cell}: no device is gated by {port}")
+    shared = halves[0] & halves[1]
+    if shared:
+        raise MarginError(f"the input pair of {cell} shares net {sorted(shared)[0]}, so its range device cannot be told")
+
+    # keep the rest
+    kept = {}
+    for name, (drain, gate, source) in devices.items():
+        # drop shorted dummies and capacitors
+        if drain == source:
+            continue
+        # drop the range device, which joins the two halves of the pair
+        if {drain, source} & halves[0] and {drain, source} & halves[1]:
             continue
         kept[name] = (drain, gate, source)
     if not kept:

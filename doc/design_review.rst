@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the design review of the filter plan has a row here, with the case that fails, its severity, the fix, and the test or run that covers it. Row 9 is a case from a second review of the plan. A row is marked as covered now only where the named test or run exists and passes; otherwise it names the part that will cover it.
+Each finding of the design review of the filter plan has a row here, with the case that fails, its severity, the fix, and the test or run that covers it. Row 9 is a case from a second review of the plan. Rows 11 to 15 are the findings of the review of the transconductor, the filter benches and the capacitor arrays, numbered on from the project's own rows. A row is marked as covered now only where the named test or run exists and passes; otherwise it names the part that will cover it.
 
 The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/test_ideal_ac.py tests/test_replica_offset.py``, run on the ideal ladder in ngspice. The cell figures come from ``signoff run signoff/lpf5.toml`` on the extracted gm_ota and gm_bias, and from ``python3 -m rotaxa sweep designs/lpf5.toml doc/vtune_sweep.md``.
 
@@ -19,7 +19,7 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - A non-dominant pole of 100 MHz per cell gives 4.7 dB of ripple after retuning, 300 MHz gives 2.0 dB and 1 GHz gives 1.3 dB.
      - high
      - Net phase error of gm at most 0.1 degree at 2.5 MHz at every corner, counting the lead of finite output resistance, with phase-lead compensation.
-     - ``test_one_pole_per_cell_after_retuning`` puts one pole in every ideal cell, retunes the -3 dB point in four fixed steps and reads 4.71, 2.02 and 1.29 dB. The ota bench prints the net phase error of gm at 2.5 MHz at every corner on the extracted cell (row gm_phase_error): 0.158, 0.893 and 0.432 degrees at tt, ss and ff. The extracted ac bench at ss comes with the filter benches.
+     - ``test_one_pole_per_cell_after_retuning`` puts one pole in every ideal cell, retunes the -3 dB point in four fixed steps and reads 4.71, 2.02 and 1.29 dB. The ota bench prints the net phase error of gm at 2.5 MHz at every corner on the extracted cell (row gm_phase_error): 0.012, 0.117 and 0.104 degrees at tt, ss and ff for the telescopic cell, after 0.158, 0.893 and 0.432 for the folded one. The extracted ac bench at ss comes with the filter benches.
      - Covered now on the ideal netlist and at cell level. The row is not met and is pending; the filter part is not built yet.
    * - 2
      - Halving C4 is tuned away when the bench retunes the filter's own -3 dB point (39.6 dB on the ideal ladder).
@@ -31,13 +31,13 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - With gm tuned by current alone, the ss corner with high capacitance needs 1.7 times the tt current, which breaks the 1.0 mA row.
      - high
      - Bias current clamped, range carried by the triode device at constant current, 40 uA per cell with CMFB.
-     - The cell current is flat over tuning (the vtune sweep reads the same current at every step). The ota bench's cell current row reads 44.8, 29.8 and 70.1 uA at tt, ss and ff, above 40 uA at tt and ff because the MOS-only reference spreads 2.3 times (row 10). idd_ma of the ac bench comes with the filter benches.
-     - Covered now at cell level: flat over tuning, but the 40 uA row is not met and is pending.
+     - The tail current is clamped between a floor and a ceiling a quarter above it, and the range device carries the rest of the range. The ota bench's cell current row (gm_cell_current) reads 33.2, 32.0 and 37.1 uA at tt, ss and ff for vtune from 0 V to 1.8 V. idd_ma of the ac bench comes with the filter benches.
+     - Covered now at cell level and met. The filter part is not built yet.
    * - 4
      - The 320 mV linear range needs about 115 uA per cell, and the common-mode window at ss, 1.62 V, is closed by 62 mV.
      - high
      - Swing sized from the THD condition (100 mV differential, 200 mV at G_in), PMOS at 0.5 uA per square or less, vcm centred in the window at each corner.
-     - The sizing computes the window at every corner and crossing and places vcm inside it (1.020 V at ss, in 0.905 V to 1.060 V). The ota bench prints the least saturation margin with 100 mV differential input and 50 mV output swing at the tuned point and at vtune 0 V and 1.8 V (row gm_saturation_margin): 78.6 mV at ss, once the cascode biases allow for the folding node's signal swing.
+     - The sizing computes the window at every corner and crossing, and vcm follows the pair's gate-source voltage over a replica of its tail margin. The ota bench prints the least saturation margin with 100 mV differential input and 50 mV output swing at the tuned point and at vtune 0 V and 1.8 V (row gm_saturation_margin): 62.9 mV at ss for the telescopic cell.
      - Covered now at cell level and met.
    * - 5
      - The bisection window crosses dead and collapsed regions, so a search can fail or find a wrong root, and a start-up compared with a railed DC solution passes.
@@ -72,6 +72,19 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
    * - 10
      - The MOS-only reference (a beta multiplier whose resistor is a triode NMOS gated by vdd) delivers 2.3 times more current at ff than at ss, while gm per current is lower at ss. In the first sizing, which held the cell to 40 uA at every corner, the extracted cell reached only 49.9 uS at ss with vtune at 2.1 V, so the ota bench could not tune it to 50 uS there.
      - high
-     - The unit current is set by the 1.0 mA supply row at ff instead, which lets every corner reach 50 uS (vtune 1.168, 1.328 and 1.213 V at tt, ss and ff) but puts the cell at 70.1 uA at ff. The fix is a reference whose triode resistor is gated by diodes on the reference current instead of vdd: the reference study reads a spread of 1.22 for such a candidate against 2.36 for gm_bias. It is not built into gm_bias yet, because the device table's two-parameter model predicts the candidate's current about 12% low in a trial, which would fail the sizing's 10% gm check.
+     - A reference whose triode resistor is gated by a diode on the reference current instead of vdd, with its mirrors in strong inversion for mismatch. The unit current is set so that the cell at the ceiling of its tail current draws 95% of the 40 uA row at the corner where the reference is highest, and the size step corrects the reference's scale by operating-point runs, because the device table's equations miss its current.
      - The sizing notes, the ota bench's rows gm_cell_current and gm_linearity, and ``python3 -m rotaxa reference-study designs/lpf5.toml doc/reference_study.md``.
-     - Found while sizing. Not fixed; the rows are pending.
+     - Fixed: gm_bias's reference is now a weak-inversion multiplier whose resistor is gated by a diode of its own length on the reference current. It spreads 1.23 over the corners and crossings (1.17 over tt, ss and ff), and the cell current row is met (37.1 uA at ff). ``python3 -m rotaxa reference-study designs/lpf5.toml doc/reference_study.md`` reports the spread.
+   * - 12
+     - A gm mismatch row that re-bisects vtune in every sample cannot fail: the ota bench on stand-in cells scaled by 0.95, 1.00 and 1.05 reads 50.0020, 50.0030 and 49.9974 uS.
+     - high
+     - Two gm_ota on one gm_bias at one fixed vtune, the tuned point at tt, in each sample; the row gm_mismatch holds the spread of their gm ratio (at most 0.0141, 1% per cell). Both cells' outputs are held at vcm by voltage sources, because floating outputs integrate each cell's offset current and measure the PMOS sources' mismatch instead of gm's.
+     - ``tests/test_mismatch_bench.py`` runs the mismatch deck on stand-in cells: a planted 2% gm difference reads 1.02 (and 0.98 the other way), and a cell far off its gm prints no ratio. On the extracted cells the row reads 0.0129 and bias_mismatch 0.0270 over 30 samples at tt (``signoff run signoff/lpf5.toml``).
+     - Covered now and met.
+   * - 14
+     - The saturation reader left out the range device only because its gate net was named vtune. With the gate on a vc2 net from gm_bias, the triode device counts as a saturated one and the met row gm_saturation_margin would fail.
+     - medium
+     - The reader recognises the range device by its role: a device whose drain and source join the two halves of the input pair, found from the devices gated by the cell's first two ports, in either pin order. A pair whose halves share a net fails the reader.
+     - ``tests/test_saturation.py`` puts the range device's gate on vc2 and other names, in both pin orders, and checks that netlists without an input pair or with halves on one net fail. gm_saturation_margin reads 62.9 mV at ss on the extracted cell, whose range device is gated by vc2.
+     - Covered now and met.
+

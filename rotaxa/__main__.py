@@ -1,11 +1,13 @@
 """Rotaxa command line"""
 import argparse
+import dataclasses
+import hashlib
 import json
 import sys
 import time
 from pathlib import Path
 
-from . import cells, element_table, layout, layout_rules, sizing, study, synth
+from . import cells, element_table, layout, layout_rules, sizing, study, synth, tuning
 from .kits import characterise as kit_data
 from .prototype import elliptic_prototype, synthesise_ladder
 from .figures import MeasurementError
@@ -24,23 +26,43 @@ def _synth(arguments):
     return 0 if met else 1
 
 
-def _sized(path):
+def _calibration_key(design, targets):
+    """What the reference calibration depends on: the targets, the kit's device table and the sizing code"""
+    digest = hashlib.sha256()
+    for path in (kit_data.table_path(design.kit), Path(sizing.__file__), Path(cells.__file__)):
+        digest.update(path.read_bytes())
+    return {"kit": design.kit, "targets": dataclasses.asdict(targets), "inputs": digest.hexdigest()}
+
+
+def _sized(path, build="build", log=print):
+    """The sizing with its reference calibrated by operating-point runs, reused from build/size when current"""
     design = load_design(path)
     targets = sizing.load_targets(read_document(path), str(path))
     table = kit_data.load(design.kit)
-    return design, table, sizing.size(table, targets)
+    cache = Path(build) / "size" / "reference.json"
+    key = _calibration_key(design, targets)
+    if cache.is_file():
+        stored = json.loads(cache.read_text())
+        if stored.get("key") == key:
+            return design, table, sizing.size(table, targets, stored["scale"], stored["currents"], stored["gates"])
+    result = cells.calibrate(table, targets, build, str(path), log)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps({"key": key, "scale": result.reference_scale, "currents": result.reference_current,
+                                 "gates": result.reference_gate}, indent=2) + "\n")
+    return design, table, result
 
 
 def _size(arguments):
     started = time.monotonic()
     print(f"rotaxa size: {arguments.design}")
-    _, table, result = _sized(arguments.design)
+    _, table, result = _sized(arguments.design, arguments.build)
     for note in result.notes:
         print(f"  {note}")
     build = Path(arguments.build)
     (build / "size").mkdir(parents=True, exist_ok=True)
     (build / "size" / "sizing.json").write_text(json.dumps(sizing.summary(result), indent=2) + "\n")
-    _, failures = cells.check(result, table, build, arguments.design, corners=("tt", "ss", "ff"))
+    netlists, failures = cells.check(result, table, build, arguments.design, corners=("tt", "ss", "ff"))
+    _tuning_figures(arguments.design, result, netlists, build)
     print(f"wrote {build / 'netlist'} and {build / 'size'} in {time.monotonic() - started:.1f} s")
     if failures:
         print(f"rotaxa size: {len(failures)} devices off their prediction or out of region", file=sys.stderr)
@@ -48,8 +70,38 @@ def _size(arguments):
     return 0
 
 
+def tuning_rows(design_path, result, netlists, build):
+    """gm at the ends of the control range that the specification's tuning rows need, or None without a table"""
+    design = load_design(design_path)
+    limits = Path("signoff") / f"{design.name}.limits.toml"
+    if not limits.is_file():
+        return None
+    synthesis = synth.synthesise(design, log=lambda *_: None)
+    c_in, c_out, g_out = tuning.measure_cell_capacitance(netlists, Path(build) / "size" / "capacitance",
+                                                          result.vtune_tuned)
+    cells_at_nodes = tuning.cell_node_capacitance(design.order, c_in, c_out)
+    figures = tuning.tuning_figures(synthesis, limits, tuning.mim_corners(design.kit), cells_at_nodes)
+    figures.update({"c_in_f": c_in, "c_out_f": c_out, "g_out_s": g_out, "vtune_v": result.vtune_tuned,
+                    "limits": str(limits)})
+    return figures
+
+
+def _tuning_figures(design_path, result, netlists, build):
+    figures = tuning_rows(design_path, result, netlists, build)
+    if figures is None:
+        print("  no specification table for this design, so no tuning figures")
+        return
+    print(f"  cell capacitance at vtune {figures['vtune_v']:.3f} V: input {figures['c_in_f'] * 1e15:.2f} fF, "
+          f"output {figures['c_out_f'] * 1e15:.2f} fF")
+    print(f"  gm_tune_floor: {figures['gm_floor_s'] * 1e6:.2f} uS puts the -3 dB point at "
+          f"{figures['floor_target_hz'] / 1e6:g} MHz at {figures['floor_corner']}")
+    print(f"  gm_tune_ceiling: {figures['gm_ceiling_s'] * 1e6:.2f} uS puts it at "
+          f"{figures['ceiling_target_hz'] / 1e6:g} MHz at {figures['ceiling_corner']}")
+    (Path(build) / "size" / "tuning.json").write_text(json.dumps(figures, indent=2) + "\n")
+
+
 def _layout(arguments):
-    _, _, result = _sized(arguments.design)
+    _, _, result = _sized(arguments.design, arguments.build)
     for cell in (result.ota, result.bias):
         gds = layout.build_layout(cells.layout_description(cell), Path(arguments.build) / "layout")
         print(f"wrote {gds}")
@@ -58,7 +110,7 @@ def _layout(arguments):
 
 def _study(arguments, name, run, render):
     """Size the cells, run one study on their netlists and write its table"""
-    _, _, result = _sized(arguments.design)
+    _, _, result = _sized(arguments.design, arguments.build)
     netlists = cells.write_netlists(result, Path(arguments.build) / "netlist", arguments.design)
     print(f"rotaxa {name}: {arguments.design}")
     results = run(result, netlists, arguments.build)
@@ -77,7 +129,7 @@ def _reference_study(arguments):
 
 
 def _layout_rules(arguments):
-    _, _, result = _sized(arguments.design)
+    _, _, result = _sized(arguments.design, arguments.build)
     messages = []
     for cell in (result.ota, result.bias):
         description = cells.layout_description(cell)
@@ -111,7 +163,7 @@ COMMANDS = [
     ("layout", "lay out gm_ota and gm_bias with Magic", _layout, False, True),
     ("layout-rules", "check guard rings and common-centroid pairs", _layout_rules, False, True),
     ("sweep", "sweep vtune over the corners and crossings, outside CI", _sweep, True, True),
-    ("reference-study", "compare the bias reference's spread with a candidate", _reference_study, True, True),
+    ("reference-study", "report the bias reference's spread over the corners and crossings", _reference_study, True, True),
     ("element-table", "write the comparison with the published table", _element_table, True, False),
 ]
 
@@ -134,7 +186,7 @@ def main(argv=None):
         print(f"rotaxa: error: {error}", file=sys.stderr)
         return 2
     except (SimulationError, MeasurementError, layout.LayoutError, layout_rules.RuleError,
-            kit_data.KitError) as error:
+            kit_data.KitError, tuning.TuningError) as error:
         print(f"rotaxa: failed: {error}", file=sys.stderr)
         return 1
 

@@ -2,7 +2,6 @@
 import math
 from dataclasses import dataclass, field
 
-import numpy as np
 from scipy.optimize import brentq
 
 from .kits import characterise as kit_data
@@ -11,36 +10,58 @@ from .spec import SpecError
 CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
 EDGE_HZ = 2.5e6
 
-# branch currents in unit currents
-TAIL_UNITS = 8
-SINK_UNITS = 6
-CMFB_TAIL_UNITS = 2
-FOLD_UNITS = TAIL_UNITS + SINK_UNITS
-REFERENCE_RATIO = 4
+# unit currents of the cell: split tail, cascodes and CMFB tails all run on the tail unit
+TAIL_FINGERS = 8
+PAIR_FINGERS = 4
+CASCODE_FINGERS = 2
+CMFB_FINGERS = 1
+CELL_UNITS = 2 * TAIL_FINGERS + 2 * CMFB_FINGERS
+
+# reference currents: the tail unit is the floor plus a boost from the tuning converter
+REFERENCE_FINGERS = 2
+FLOOR_FINGERS = 2
+LIMIT_FINGERS = 3
+BOOST_SHARE = 1 / 12
+CONVERTER_FINGERS = 8
+PAIR_RATIO = 16
+RESERVE = 0.95
+VC2_HEADROOM = 0.15
+# the saturation margin is required at ss, where headroom is least; elsewhere devices need only saturate
+MARGIN_CORNERS = ("ss",)
 
 # channel lengths (um) of the device families, all characterised lengths
-LENGTHS = {"pair": 0.5, "unit_n": 2.0, "cascode_n": 1.0, "unit_p": 0.5, "cascode_p": 0.5,
-           "cmfb": 1.0, "range": 1.0, "vcm": 1.0, "reference": 1.0, "resistor": 4.0, "diode": 4.0,
-           "cap": 4.0}
+LENGTHS = {"pair": 0.5, "unit_n": 2.0, "cascode_n": 0.5, "unit_p": 0.5, "cascode_p": 0.5, "cmfb": 1.0,
+           "range": 2.0, "reference_n": 4.0, "reference_p": 16.0, "resistor": 16.0, "ramp": 8.0,
+           "range_diode": 2.0, "mirror_p": 2.0, "level": 0.5, "start": 8.0}
 MIN_WIDTH = 0.42
+DIODE_BLEND_IC = 4.0
 MAX_FINGER = 5.0
 GRID = 0.01
-START_UP_LENGTH = 8.0
-RESISTOR_WIDTH = 2.0
-RESISTOR_LENGTH = 8.0
 UNIT_IC = 2.0
 CASCODE_IC = 1.0
 CMFB_IC = 0.3
-PAIR_IC = 0.3
-PAIR_FINGERS = 4
-REFERENCE_IC = 0.5
-START_UP_PULL = 10.0
-RESERVE = 0.9
-RANGE_SHARE = 0.05
-BIAS_UNITS = 10
-VCM_SQUARES = 0.5
-OTA_PORTS = ("inp", "inn", "outp", "outn", "vtune", "vcm", "vbn", "vbnc", "vbpc", "vdd", "vss")
-BIAS_PORTS = ("vbn", "vbnc", "vbpc", "vcm", "vdd", "vss")
+PAIR_IC = 0.7
+
+# reference geometry (um) at scale 1: weak-inversion pair, strong-inversion PMOS mirror, and a triode
+# resistor gated by one diode of the same length
+REFERENCE_N_WIDTH = 8.0
+REFERENCE_P_WIDTH = 4.0
+RESISTOR_WIDTH = 2.0
+GATE_DIODE_WIDTH = 0.84
+# the vcm stack's resistor drops a quarter volt on two tail units
+VCM_RESISTOR_SHARE = 1.1
+LEVEL_WIDTH = 5.0
+LEVEL_FINGERS = 12
+LEVEL_CASCODE_FINGERS = 4
+CONVERTER_P_WIDTH = 2.0
+RAMP_WIDTH = 1.0
+RANGE_DIODE_WIDTH = 0.42
+# the wide-swing replica's source has a fifth of the unit's width over length
+REPLICA_SOURCE_RATIO = 7.0
+START_UP = {"s1": (MIN_WIDTH, 1.0), "s2": (MIN_WIDTH, 16.0), "s3": (2.0, 0.5)}
+
+OTA_PORTS = ("inp", "inn", "outp", "outn", "vc1", "vc2", "vcm", "vbnc", "vbpc", "vdd", "vss")
+BIAS_PORTS = ("vtune", "vc1", "vc2", "vcm", "vbnc", "vbpc", "vdd", "vss")
 
 
 @dataclass
@@ -54,6 +75,7 @@ class Targets:
     swing: float
     margin: float
     pmos_density: float
+    lead_capacitor_um: float
 
 
 @dataclass
@@ -91,6 +113,8 @@ class Cell:
 @dataclass
 class Sizing:
     targets: Targets
+    reference_scale: float
+    reference_current: dict
     unit_current: dict
     ota: Cell
     bias: Cell
@@ -99,6 +123,7 @@ class Sizing:
     vtune_tuned: float
     figures: dict
     notes: list
+    reference_gate: dict = field(default_factory=dict)
 
 
 class SizingError(SpecError):
@@ -112,7 +137,8 @@ def load_targets(document, where):
         raise SpecError(f"{where}: missing table [transconductor] or [filter]")
     keys = {"gm_high": "gm_high_s", "tune_max": "tune_max_v", "cell_current": "cell_current_a",
             "filter_current": "filter_current_a", "cells": "cells", "swing": "swing_v",
-            "margin": "saturation_margin_v", "pmos_density": "pmos_current_per_square_a"}
+            "margin": "saturation_margin_v", "pmos_density": "pmos_current_per_square_a",
+            "lead_capacitor_um": "lead_capacitor_um"}
     values = {}
     for name, (section, key) in {"gm": ("filter", "gm_s"), **{k: ("transconductor", v) for k, v in
                                                                keys.items()}}.items():
@@ -146,6 +172,22 @@ class Model:
 
     def vgs(self, current, squares, vsb=0.0):
         return float(kit_data.vgs(self.ic(current, squares), self.vth(vsb), self.p["n"], self.ut))
+
+    def vgs_strong(self, current, squares, vsb=0.0):
+        """Gate-source voltage in strong inversion from the triode fit's mobility terms"""
+        p = self.p
+        threshold = p["triode_vth_v"] + p["gamma_sqrt_v"] * (math.sqrt(p["phi_v"] + vsb) - math.sqrt(p["phi_v"]))
+        scale = 2 * p["n"] * current / (squares * p["triode_kp_a_per_v2"])
+        theta = p["triode_theta_per_v"]
+        # overdrive^2 = scale (1 + theta overdrive)
+        overdrive = (scale * theta + math.sqrt((scale * theta) ** 2 + 4 * scale)) / 2
+        return threshold + overdrive
+
+    def vgs_diode(self, current, squares, vsb=0.0):
+        """Gate-source voltage from weak to strong inversion, the two forms blended by inversion"""
+        weight = self.ic(current, squares) / (self.ic(current, squares) + DIODE_BLEND_IC)
+        weak = self.vgs(current, squares, vsb)
+        return weak + (self.vgs_strong(current, squares, vsb) - weak) * weight
 
     def gm(self, current, squares):
         return float(kit_data.gm(current, self.ic(current, squares), self.p["n"], self.ut))
@@ -184,6 +226,10 @@ class Model:
         return (1 + p["triode_theta_per_v"] * overdrive) / (squares * p["triode_kp_a_per_v2"] * overdrive)
 
 
+def _solve(function, low, high):
+    return brentq(function, low, high, xtol=1e-9)
+
+
 def _fingers(squares, length, fingers, minimum=MIN_WIDTH):
     """Finger width on the grid for a device of given squares and finger count"""
     width = max(minimum, round(squares * length / fingers / GRID) * GRID)
@@ -195,379 +241,419 @@ def _device(name, model, squares, length, fingers, d, g, s, b, role):
     if fingers == 1 and squares * length < MIN_WIDTH:
         length = round(MIN_WIDTH / squares / GRID) * GRID
     fingers = max(fingers, math.ceil(squares * length / fingers / MAX_FINGER - 1e-9) * fingers)
-    return Device(name, model, _fingers(squares, length, fingers), round(length, 2), fingers, d, g, s, b,
-                  role)
+    return Device(name, model, _fingers(squares, length, fingers), round(length, 2), fingers, d, g, s, b, role)
+
+
+def _like(template, name, fingers, d, g, s, b, role="sat"):
+    """A device of the template's finger size"""
+    return Device(name, template.model, template.w, template.l, fingers, d, g, s, b, role)
+
+
+# reference
+
+def reference_geometry(scale):
+    """Widths (um) of the reference's resistor and gate diode at a scale"""
+    return round(RESISTOR_WIDTH * scale, 2), round(GATE_DIODE_WIDTH * scale, 2)
+
+
+def reference_current(table, corner, scale):
+    """Current of the weak-inversion multiplier whose triode resistor is gated by a diode on it"""
+    pair = Model(table, "nfet_01v8", corner, LENGTHS["reference_n"])
+    resistor = Model(table, "nfet_01v8", corner, LENGTHS["resistor"])
+    resistor_width, diode_width = reference_geometry(scale)
+    unit = REFERENCE_N_WIDTH / LENGTHS["reference_n"]
+    resistor_squares = resistor_width / LENGTHS["resistor"]
+    diode_squares = diode_width / LENGTHS["resistor"]
+
+    def source(current):
+        low_vgs = pair.vgs(current, unit)
+        return _solve(lambda x: low_vgs - pair.vgs(current, unit * PAIR_RATIO, vsb=x) - x, 0.0, 0.5)
+
+    def loop(current):
+        gate = resistor.vgs_strong(current, diode_squares)
+        return resistor.triode_current(resistor_squares, gate, 0.0, source(current)) - current
+
+    return brentq(loop, 1e-9, 1e-4, xtol=1e-13)
+
+
+def scale_for(table, corner, target):
+    """Reference scale that gives the target current at a corner, by the equations"""
+    try:
+        return brentq(lambda scale: reference_current(table, corner, scale) - target, 0.3, 3.0, xtol=1e-6)
+    except ValueError:
+        raise SizingError(f"no reference scale from 0.3 to 3 gives {target * 1e6:.3f} uA at {corner}") from None
 
 
 # sizing steps
 
-def reference_current(table, corner, unit_squares, resistor_squares):
-    """Unit current of the beta multiplier with its triode resistor gated by vdd"""
-    n_model = Model(table, "nfet_01v8", corner, LENGTHS["reference"])
-    r_model = Model(table, "nfet_01v8", corner, LENGTHS["resistor"])
-
-    def source(current):
-        low_vgs = n_model.vgs(current, unit_squares)
-        return brentq(lambda rs: low_vgs - n_model.vgs(current, unit_squares * REFERENCE_RATIO, vsb=rs) - rs,
-                      0.0, 1.0, xtol=1e-9)
-
-    def loop(current):
-        return r_model.triode_current(resistor_squares, n_model.vdd, 0.0, source(current)) - current
-
-    return brentq(loop, 1e-10, 5e-5, xtol=1e-13)
+def tail_unit(reference, converter_current):
+    """Tail unit current: the floor plus the converter's boost"""
+    return reference * FLOOR_FINGERS / REFERENCE_FINGERS + converter_current * BOOST_SHARE
 
 
-def _solve(function, low, high):
-    return brentq(function, low, high, xtol=1e-7)
+def ceiling_unit(reference):
+    return tail_unit(reference, LIMIT_FINGERS * reference)
 
 
-def window(table, corner, parts, targets):
-    """Common-mode window of one corner from the cell's devices at their currents"""
-    unit = parts["units"][corner]
-    m = {key: Model(table, model, corner, LENGTHS[family]) for key, (model, family) in FAMILIES.items()}
-    tail, sink, fold = TAIL_UNITS * unit, SINK_UNITS * unit, FOLD_UNITS * unit
-    margin, swing = targets.margin, targets.swing
-    tail_v = m["unit_n"].vdsat(tail, parts["unit_n"].squares * TAIL_UNITS) + margin
-    low_input = tail_v + m["pair"].vgs(tail, parts["m1"].squares, vsb=tail_v) + swing
-
-    # the folding and sink nodes move by the signal current over the cascode's gm
-    signal = targets.gm * 2 * swing
-    sink_swing = signal / m["cascode_n"].gm(sink, parts["m6a"].squares)
-    fold_swing = signal / m["cascode_p"].gm(sink, parts["m5a"].squares)
-    sink_v = m["unit_n"].vdsat(sink, parts["unit_n"].squares * SINK_UNITS) + margin + sink_swing
-    cascode_n_v = m["cascode_n"].vdsat(sink, parts["m6a"].squares) + margin
-    low_output = sink_v + cascode_n_v + swing
-    fold_v = m["unit_p"].vdsat(fold, parts["unit_p"].squares * FOLD_UNITS) + margin + fold_swing
-    cascode_p_v = m["cascode_p"].vdsat(sink, parts["m5a"].squares) + margin
-    high_output = m["unit_n"].vdd - fold_v - cascode_p_v - swing
-    # the CMFB pairs and their tails sit under vcm as the input pair does
-    cmfb_tail = CMFB_TAIL_UNITS * unit
-    cmfb_low = (m["unit_n"].vdsat(cmfb_tail, parts["unit_n"].squares * CMFB_TAIL_UNITS) + margin
-                + m["cmfb"].vgs(cmfb_tail / 2, parts["m8a"].squares, vsb=0.3) + swing)
-    low = max(low_input, low_output, cmfb_low)
-    return {"low": low, "high": high_output, "centre": (low + high_output) / 2,
-            "tail_v": tail_v, "sink_v": sink_v, "fold_v": fold_v}
+def reference_budget(targets):
+    """Reference current that puts the cell at its reserve below the target at the tail's ceiling"""
+    return RESERVE * targets.cell_current / (CELL_UNITS * ceiling_unit(1.0))
 
 
-FAMILIES = {"pair": ("nfet_01v8", "pair"), "unit_n": ("nfet_01v8", "unit_n"),
-            "cascode_n": ("nfet_01v8", "cascode_n"), "unit_p": ("pfet_01v8", "unit_p"),
-            "cascode_p": ("pfet_01v8", "cascode_p"), "cmfb": ("nfet_01v8", "cmfb"),
-            "range": ("nfet_01v8", "range"), "vcm": ("nfet_01v8", "vcm"),
-            "diode_n": ("nfet_01v8", "diode"), "diode_p": ("pfet_01v8", "diode"),
-            "cap": ("pfet_01v8", "cap")}
+def size(table, targets, reference_scale=None, reference_currents=None, reference_gates=None):
+    """Every device of gm_ota and gm_bias from the targets
 
-
-def size(table, targets):
-    """Every device of gm_ota and gm_bias from the targets"""
+    reference_currents and reference_gates map each corner to the reference current and its resistor's
+    gate voltage that an operating-point run measured at reference_scale; without them they come from
+    the equations, which miss the gate diode in strong inversion by tens of millivolts.
+    """
     notes = []
-    models = {c: {key: Model(table, model, c, LENGTHS[family]) for key, (model, family) in FAMILIES.items()}
-              for c in CORNERS}
+    models = {c: {family: Model(table, "pfet_01v8" if family.endswith("_p") else "nfet_01v8", c, length)
+                  for family, length in LENGTHS.items()} for c in CORNERS}
     tt = models["tt"]
 
-    # reference: weak-inversion beta multiplier whose triode resistor spends the filter's current
-    # budget at its worst corner, because the current spreads more than twofold over the corners
-    cell_units = 2 * FOLD_UNITS + 2 * CMFB_TAIL_UNITS
-    tt_pair = models["tt"]["pair"]
-    least_cell = cell_units / TAIL_UNITS * 2 * targets.gm * tt_pair.p["n"] * tt_pair.ut
+    # the cell's current budget sets the reference at its worst corner
+    least_cell = targets.gm * 2 * tt["pair"].p["n"] * tt["pair"].ut * CELL_UNITS / TAIL_FINGERS
     if targets.cell_current < least_cell:
         raise SizingError(f"{targets.gm * 1e6:g} uS needs at least {least_cell * 1e6:.1f} uA in the cell even "
                           f"in weak inversion, above the {targets.cell_current * 1e6:g} uA target")
-    branch_units = targets.cells * cell_units + BIAS_UNITS
-    reference = Model(table, "nfet_01v8", "tt", LENGTHS["reference"])
-    reference_squares = reference.squares_for(RESERVE * targets.filter_current / branch_units / 2,
-                                              REFERENCE_IC)
+    if reference_scale is None:
+        spread = {c: reference_current(table, c, 1.0) for c in CORNERS}
+        worst = max(spread, key=spread.get)
+        reference_scale = scale_for(table, worst, reference_budget(targets))
+    if reference_currents is None:
+        reference_currents = {c: reference_current(table, c, reference_scale) for c in CORNERS}
+    references = dict(reference_currents)
+    worst = max(references, key=references.get)
+    ceilings = {c: ceiling_unit(references[c]) for c in CORNERS}
+    floors = {c: tail_unit(references[c], 0.0) for c in CORNERS}
+    notes.append("reference scale {:.3f}; reference current ".format(reference_scale)
+                 + ", ".join(f"{c} {references[c] * 1e6:.3f} uA" for c in CORNERS))
+    notes.append("cell current from the floor to the ceiling of the tail: "
+                 + ", ".join(f"{c} {CELL_UNITS * floors[c] * 1e6:.1f} to {CELL_UNITS * ceilings[c] * 1e6:.1f} uA"
+                             for c in CORNERS))
+    if CELL_UNITS * ceilings[worst] > targets.cell_current:
+        notes.append(f"MISS: the cell draws {CELL_UNITS * ceilings[worst] * 1e6:.1f} uA at {worst}, above "
+                     f"{targets.cell_current * 1e6:g} uA")
 
-    def worst_current(resistor_squares):
-        return max(reference_current(table, c, reference_squares, resistor_squares) for c in CORNERS)
-
-    budget_unit = RESERVE * targets.filter_current / branch_units
-    try:
-        resistor_squares = _solve(lambda sq: worst_current(sq) - budget_unit, 1e-3, 0.3)
-    except ValueError:
-        raise SizingError(f"no triode resistor holds the filter to {targets.filter_current * 1e3:g} mA") from None
-    series = max(1, math.ceil(RESISTOR_WIDTH / resistor_squares / RESISTOR_LENGTH))
-    resistor_length = math.ceil(RESISTOR_WIDTH / resistor_squares / series / GRID) * GRID
-    resistor_squares = RESISTOR_WIDTH / resistor_length / series
-    units = {c: reference_current(table, c, reference_squares, resistor_squares) for c in CORNERS}
-    unit = units["tt"]
-    worst = max(units, key=units.get)
-    filter_current = {c: branch_units * units[c] for c in CORNERS}
-    notes.append(f"reference: {series} triode device(s) of {RESISTOR_WIDTH} um / {resistor_length:.2f} um; "
-                 "unit current " + ", ".join(f"{c} {units[c] * 1e6:.3f} uA" for c in CORNERS))
-    notes.append("cell current " + ", ".join(f"{c} {cell_units * units[c] * 1e6:.1f} uA" for c in CORNERS)
-                 + f"; filter with its bias {filter_current[worst] * 1e3:.3f} mA at {worst}")
-    if cell_units * units[worst] > targets.cell_current:
-        notes.append(f"MISS: the cell draws {cell_units * units[worst] * 1e6:.1f} uA at {worst}, above "
-                     f"{targets.cell_current * 1e6:g} uA, because the reference current spreads by "
-                     f"{units[worst] / min(units.values()):.2f} between corners")
-
-    # unit mirrors in moderate-strong inversion, PMOS within its current density
+    # unit mirrors, the PMOS within its current density
+    unit = tail_unit(references["tt"], 0.0)
     unit_n = _device("unit", "nfet_01v8", tt["unit_n"].squares_for(unit, UNIT_IC), LENGTHS["unit_n"], 1,
                      "", "", "", "", "")
-    unit_p = _device("unit", "pfet_01v8", max(tt["unit_p"].squares_for(unit, UNIT_IC),
-                                              unit / targets.pmos_density), LENGTHS["unit_p"], 1,
-                     "", "", "", "", "")
-    sink = SINK_UNITS * unit
-    cascode_p = _device("unit", "pfet_01v8", tt["cascode_p"].squares_for(unit, CASCODE_IC),
-                        LENGTHS["cascode_p"], 1, "", "", "", "", "")
+    unit_p = _device("unit", "pfet_01v8", max(tt["unit_p"].squares_for(unit, UNIT_IC), unit / targets.pmos_density),
+                     LENGTHS["unit_p"], 1, "", "", "", "", "")
+    tail = TAIL_FINGERS * unit
+    pair = _device("m1", "nfet_01v8", tt["pair"].squares_for(tail, PAIR_IC), LENGTHS["pair"], PAIR_FINGERS,
+                   "", "", "", "", "")
+    cascode_n = _device("m6a", "nfet_01v8", tt["cascode_n"].squares_for(tail, CASCODE_IC), LENGTHS["cascode_n"],
+                        CASCODE_FINGERS, "", "", "", "", "")
+    cmfb = _device("m8a", "nfet_01v8", tt["cmfb"].squares_for(unit / 2, CMFB_IC), LENGTHS["cmfb"], 1,
+                   "", "", "", "", "")
 
-    # input pair at a fixed inversion coefficient, inside the characterised range
-    tail = TAIL_UNITS * unit
-    pair_squares = tt["pair"].squares_for(tail, PAIR_IC)
-    pair = _device("m1", "nfet_01v8", pair_squares, LENGTHS["pair"], PAIR_FINGERS, "", "", "", "", "")
-    parts = {"units": units, "unit_n": unit_n, "unit_p": unit_p, "m1": pair}
-    parts["m6a"] = _device("m6a", "nfet_01v8", tt["cascode_n"].squares_for(sink, CASCODE_IC),
-                           LENGTHS["cascode_n"], SINK_UNITS, "", "", "", "", "")
-    parts["m5a"] = Device("m5a", "pfet_01v8", cascode_p.w, cascode_p.l, SINK_UNITS, "", "", "", "", "")
-    parts["m8a"] = _device("m8a", "nfet_01v8", tt["cmfb"].squares_for(CMFB_TAIL_UNITS * unit / 2, CMFB_IC),
-                           LENGTHS["cmfb"], 2, "", "", "", "", "")
+    # range device: a placeholder here, sized below once the levels are known
+    range_device = Device("mr", "nfet_01v8", 2.0, LENGTHS["range"], 1, "", "", "", "", "")
 
-    # common-mode windows, and the vcm divider with the largest least margin to their edges
-    windows = {c: window(table, c, parts, targets) for c in CORNERS}
-    for c, w in windows.items():
-        if w["high"] - w["low"] < 0.02:
-            raise SizingError(f"the common-mode window is closed at {c} "
-                              f"({w['low']:.3f} V to {w['high']:.3f} V)")
-
-    def stack(lower_squares, upper_squares, corner):
-        """vcm and current of three NMOS diodes from vdd to vss, tapped above the second"""
-        m = models[corner]["diode_n"]
-
-        def levels(current):
-            first = m.vgs(current, lower_squares)
-            second = first + m.vgs(current, lower_squares, vsb=first)
-            return second, second + m.vgs(current, upper_squares, vsb=second)
-
-        current = brentq(lambda i: levels(i)[1] - m.vdd, 1e-13, 1e-4, xtol=1e-16)
-        return levels(current)[0], current
-
-    def margin(upper_squares):
-        return min(min(stack(VCM_SQUARES, upper_squares, c)[0] - windows[c]["low"],
-                       windows[c]["high"] - stack(VCM_SQUARES, upper_squares, c)[0]) for c in CORNERS)
-
-    grid = np.geomspace(0.1, 100.0, 200) * VCM_SQUARES
-    vcm_upper = float(max(grid, key=margin))
-    vcm = {c: stack(VCM_SQUARES, vcm_upper, c)[0] for c in CORNERS}
-    vcm_current = {c: stack(VCM_SQUARES, vcm_upper, c)[1] for c in CORNERS}
-    for c in CORNERS:
-        if not windows[c]["low"] <= vcm[c] <= windows[c]["high"]:
-            raise SizingError(f"vcm of {vcm[c]:.3f} V lies outside the {c} window "
-                              f"{windows[c]['low']:.3f} V to {windows[c]['high']:.3f} V")
-    notes.append("vcm divider: " + ", ".join(
-        f"{c} {vcm[c]:.3f} V in {windows[c]['low']:.3f} to {windows[c]['high']:.3f} V "
-        f"({vcm_current[c] * 1e9:.1f} nA)" for c in CORNERS))
-
-    # cascode gate diodes, sized at ss where the margin row applies
-    def diode_squares(model, current, target):
-        return _solve(lambda sq: model.vgs(current, sq) - target, 1e-3, 100.0)
-
-    ss = models["ss"]
-    sink_v = windows["ss"]["sink_v"]
-    cascode_finger = parts["m6a"].squares / SINK_UNITS
-    vbnc = sink_v + ss["cascode_n"].vgs(units["ss"], cascode_finger, vsb=sink_v)
-    vbnc_squares = _solve(lambda sq: ss["unit_n"].triode_current(sq, vbnc, 0.0, sink_v) - units["ss"],
-                          1e-3, 100.0)
-    fold_v = windows["ss"]["fold_v"]
-    vsg_pc = fold_v + ss["cascode_p"].vgs(SINK_UNITS * units["ss"], parts["m5a"].squares, vsb=fold_v)
-    vbpc_squares = diode_squares(ss["diode_p"], units["ss"], vsg_pc)
-
-    # range device: RANGE_SHARE of the degeneration at the top of the control range, tt
-    source_tt = vcm["tt"] - tt["pair"].vgs(tail, pair.squares, vsb=windows["tt"]["tail_v"])
-    r_top = RANGE_SHARE / targets.gm
-    range_squares = _solve(lambda sq: tt["range"].triode_resistance(sq, targets.tune_max, source_tt) - r_top,
-                           1e-3, 500.0)
-
-    # gm over vtune and the tuned point
-    def cell_gm(corner, vtune):
-        m = models[corner]
-        tail_c = TAIL_UNITS * units[corner]
-        gm1 = m["pair"].gm(tail_c, pair.squares)
-        source = vcm[corner] - m["pair"].vgs(tail_c, pair.squares, vsb=windows[corner]["tail_v"])
-        resistance = m["range"].triode_resistance(range_squares, vtune, source)
-        return 1 / (2 / gm1 + resistance), gm1, resistance, source
-
-    vtune_tuned = _solve(lambda v: cell_gm("tt", v)[0] - targets.gm, 0.3, targets.tune_max + 0.3)
-    gm_tuned, gm1_tt, r_tuned, source_tt = cell_gm("tt", vtune_tuned)
-    reach = {c: cell_gm(c, targets.tune_max)[0] for c in CORNERS}
-    if vtune_tuned > targets.tune_max:
-        raise SizingError(f"{targets.gm * 1e6:g} uS needs vtune = {vtune_tuned:.2f} V at tt")
-    notes.append(f"tuned point: gm {targets.gm * 1e6:g} uS at vtune {vtune_tuned:.3f} V; input pair gm "
-                 f"{gm1_tt * 1e6:.1f} uS, range device {r_tuned / 1e3:.2f} kOhm")
-    notes.append("gm at vtune = {:.1f} V: ".format(targets.tune_max)
-                 + ", ".join(f"{c} {reach[c] * 1e6:.1f} uS" for c in CORNERS))
-    if reach["ss"] < targets.gm_high:
-        notes.append(f"MISS: {targets.gm_high * 1e6:g} uS at ss is not reachable; the cell reaches "
-                     f"{reach['ss'] * 1e6:.1f} uS within the current budget")
-
-    # excess phase: folding node lag against the lead of the source capacitance and of ro
-    omega = 2 * math.pi * EDGE_HZ
-    pair_w = pair.w * pair.m
-    fold_w = unit_p.w * FOLD_UNITS
-    cascode_w = cascode_p.w * SINK_UNITS
-    fold_c = (tt["pair"].p["cdb_f_per_um"] * pair_w + tt["unit_p"].p["cdb_f_per_um"] * fold_w
-              + tt["cascode_p"].p["cgg_f_per_um2"] * cascode_w * cascode_p.l)
-    gm5 = tt["cascode_p"].gm(sink, parts["m5a"].squares)
-    lag = omega * fold_c / gm5
-    ro_p = tt["cascode_p"].gm(sink, parts["m5a"].squares) * tt["cascode_p"].ro(sink) * (
-        1 / (1 / tt["unit_p"].ro(FOLD_UNITS * unit) + 1 / tt["pair"].ro(tail)))
-    ro_n = tt["cascode_n"].gm(sink, parts["m6a"].squares) * tt["cascode_n"].ro(sink) * tt["unit_n"].ro(sink)
-    output_resistance = 2 * ro_p * ro_n / (ro_p + ro_n)
-    ro_lead = 1 / (targets.gm * output_resistance)
-    source_c = tt["unit_n"].p["cdb_f_per_um"] * unit_n.w * TAIL_UNITS
-    lead_per_farad = omega * r_tuned**2 * targets.gm / 2
-    needed = (lag - ro_lead) / lead_per_farad - source_c
-    cap_area = max(needed, 0.0) / tt["cap"].p["cgg_f_per_um2"]
-    cap_side = max(LENGTHS["cap"], math.sqrt(cap_area)) if needed > 0 else 0.0
-    notes.append(f"phase: folding node {fold_c * 1e15:.1f} fF against {gm5 * 1e6:.1f} uS lags "
-                 f"{math.degrees(lag):.3f} deg; output resistance {output_resistance / 1e6:.1f} MOhm leads "
-                 f"{math.degrees(ro_lead):.3f} deg; source capacitance added {max(needed, 0) * 1e15:.0f} fF")
-
-    m = TAIL_UNITS
+    # the transconductor
+    lead = round(targets.lead_capacitor_um, 2)
     ota = [
-        Device("m1", "nfet_01v8", pair.w, pair.l, pair.m, "fn", "inp", "sp", "vss", "sat"),
-        Device("m2", "nfet_01v8", pair.w, pair.l, pair.m, "fp", "inn", "sn", "vss", "sat"),
-        Device("m3a", "nfet_01v8", unit_n.w, unit_n.l, m, "sp", "vbn", "vss", "vss", "sat"),
-        Device("m3b", "nfet_01v8", unit_n.w, unit_n.l, m, "sn", "vbn", "vss", "vss", "sat"),
-        _device("mr", "nfet_01v8", range_squares, LENGTHS["range"], 1, "sp", "vtune", "sn", "vss", "triode"),
-        Device("m4a", "pfet_01v8", unit_p.w, unit_p.l, FOLD_UNITS, "fn", "vcmp", "vdd", "vdd", "sat"),
-        Device("m4b", "pfet_01v8", unit_p.w, unit_p.l, FOLD_UNITS, "fp", "vcmp", "vdd", "vdd", "sat"),
-        Device("m5a", "pfet_01v8", cascode_p.w, cascode_p.l, SINK_UNITS, "outn", "vbpc", "fn", "vdd", "sat"),
-        Device("m5b", "pfet_01v8", cascode_p.w, cascode_p.l, SINK_UNITS, "outp", "vbpc", "fp", "vdd", "sat"),
-        Device("m6a", "nfet_01v8", parts["m6a"].w, parts["m6a"].l, SINK_UNITS, "outn", "vbnc", "xn", "vss",
-               "sat"),
-        Device("m6b", "nfet_01v8", parts["m6a"].w, parts["m6a"].l, SINK_UNITS, "outp", "vbnc", "xp", "vss",
-               "sat"),
-        Device("m7a", "nfet_01v8", unit_n.w, unit_n.l, SINK_UNITS, "xn", "vbn", "vss", "vss", "sat"),
-        Device("m7b", "nfet_01v8", unit_n.w, unit_n.l, SINK_UNITS, "xp", "vbn", "vss", "vss", "sat"),
-        Device("m8a", "nfet_01v8", parts["m8a"].w, parts["m8a"].l, 2, "vcms", "outp", "tc1", "vss", "sat"),
-        Device("m8b", "nfet_01v8", parts["m8a"].w, parts["m8a"].l, 2, "vcmp", "vcm", "tc1", "vss", "sat"),
-        Device("m9a", "nfet_01v8", parts["m8a"].w, parts["m8a"].l, 2, "vcms", "outn", "tc2", "vss", "sat"),
-        Device("m9b", "nfet_01v8", parts["m8a"].w, parts["m8a"].l, 2, "vcmp", "vcm", "tc2", "vss", "sat"),
-        Device("m10a", "nfet_01v8", unit_n.w, unit_n.l, CMFB_TAIL_UNITS, "tc1", "vbn", "vss", "vss", "sat"),
-        Device("m10b", "nfet_01v8", unit_n.w, unit_n.l, CMFB_TAIL_UNITS, "tc2", "vbn", "vss", "vss", "sat"),
-        Device("m11", "pfet_01v8", unit_p.w, unit_p.l, CMFB_TAIL_UNITS, "k1", "vcmp", "vdd", "vdd", "sat"),
-        Device("m11c", "pfet_01v8", cascode_p.w, cascode_p.l, CMFB_TAIL_UNITS, "vcmp", "vbpc", "k1", "vdd",
-               "sat"),
-        Device("m12", "pfet_01v8", unit_p.w, unit_p.l, CMFB_TAIL_UNITS, "k2", "vcms", "vdd", "vdd", "sat"),
-        Device("m12c", "pfet_01v8", cascode_p.w, cascode_p.l, CMFB_TAIL_UNITS, "vcms", "vbpc", "k2", "vdd",
-               "sat"),
+        _like(pair, "m1", pair.m, "d1n", "inp", "sp", "vss"),
+        _like(pair, "m2", pair.m, "d1p", "inn", "sn", "vss"),
+        _like(unit_n, "m3a", TAIL_FINGERS, "sp", "vc1", "vss", "vss"),
+        _like(unit_n, "m3b", TAIL_FINGERS, "sn", "vc1", "vss", "vss"),
+        _like(range_device, "mr", 1, "sp", "vc2", "sn", "vss", "triode"),
+        _like(cascode_n, "m6a", cascode_n.m, "outn", "vbnc", "d1n", "vss"),
+        _like(cascode_n, "m6b", cascode_n.m, "outp", "vbnc", "d1p", "vss"),
+        _like(unit_p, "m5a", TAIL_FINGERS, "outn", "vbpc", "pn", "vdd"),
+        _like(unit_p, "m5b", TAIL_FINGERS, "outp", "vbpc", "pp", "vdd"),
+        _like(unit_p, "m4a", TAIL_FINGERS, "pn", "vcmp", "vdd", "vdd"),
+        _like(unit_p, "m4b", TAIL_FINGERS, "pp", "vcmp", "vdd", "vdd"),
+        _like(cmfb, "m8a", 1, "vcms", "outp", "tc1", "vss"),
+        _like(cmfb, "m8b", 1, "vcmp", "vcm", "tc1", "vss"),
+        _like(cmfb, "m9a", 1, "vcms", "outn", "tc2", "vss"),
+        _like(cmfb, "m9b", 1, "vcmp", "vcm", "tc2", "vss"),
+        _like(unit_n, "m10a", CMFB_FINGERS, "tc1", "vc1", "vss", "vss"),
+        _like(unit_n, "m10b", CMFB_FINGERS, "tc2", "vc1", "vss", "vss"),
+        _like(unit_p, "m11", CMFB_FINGERS, "k1", "vcmp", "vdd", "vdd"),
+        _like(unit_p, "m11c", CMFB_FINGERS, "vcmp", "vbpc", "k1", "vdd"),
+        _like(unit_p, "m12", CMFB_FINGERS, "k2", "vcms", "vdd", "vdd"),
+        _like(unit_p, "m12c", CMFB_FINGERS, "vcms", "vbpc", "k2", "vdd"),
+        Device("mca", "pfet_01v8", lead, lead, 1, "vdd", "sp", "vdd", "vdd", "cap"),
+        Device("mcb", "pfet_01v8", lead, lead, 1, "vdd", "sn", "vdd", "vdd", "cap"),
     ]
-    if cap_side:
-        side = round(cap_side, 2)
-        ota += [Device("mca", "pfet_01v8", side, side, 1, "vdd", "sp", "vdd", "vdd", "cap"),
-                Device("mcb", "pfet_01v8", side, side, 1, "vdd", "sn", "vdd", "vdd", "cap")]
     ota_cell = Cell("gm_ota", list(OTA_PORTS), ota, [("m1", "m2")])
 
-    # bias cell
-    reference_device = _device("ref", "nfet_01v8", reference_squares, LENGTHS["reference"], 1,
-                               "", "", "", "", "")
-    resistor = Device("res", "nfet_01v8", RESISTOR_WIDTH, resistor_length, 1, "", "", "", "", "")
+    # the bias cell
+    resistor_width, diode_width = reference_geometry(reference_scale)
+    reference_n = Device("n1", "nfet_01v8", REFERENCE_N_WIDTH, LENGTHS["reference_n"], 1, "", "", "", "", "")
+    reference_p = Device("p1", "pfet_01v8", REFERENCE_P_WIDTH, LENGTHS["reference_p"], 1, "", "", "", "", "")
+    converter_p = Device("pc", "pfet_01v8", CONVERTER_P_WIDTH, LENGTHS["mirror_p"], 1, "", "", "", "", "")
+    boost_width = round(CONVERTER_P_WIDTH * CONVERTER_FINGERS * BOOST_SHARE, 2)
+    replica_fingers = TAIL_FINGERS // PAIR_FINGERS
     bias = [
-        Device("mn1", "nfet_01v8", reference_device.w, reference_device.l, reference_device.m, "nb", "nb",
-               "vss", "vss", "sat"),
-        Device("mn2", "nfet_01v8", reference_device.w, reference_device.l, REFERENCE_RATIO * reference_device.m,
-               "pb", "nb", "rs", "vss", "sat"),
-        Device("mp1", "pfet_01v8", unit_p.w, unit_p.l, 1, "pb", "pb", "vdd", "vdd", "sat"),
-        Device("mp2", "pfet_01v8", unit_p.w, unit_p.l, 1, "nb", "pb", "vdd", "vdd", "sat"),
-    ]
-    nets = ["rs"] + [f"r{i}" for i in range(1, series)] + ["vss"]
-    for i in range(series):
-        bias.append(Device(f"mr{i + 1}", "nfet_01v8", resistor.w, resistor.l, 1, nets[i], "vdd",
-                           nets[i + 1], "vss", "triode"))
-    bias += [
-        Device("ms1", "nfet_01v8", MIN_WIDTH, 1.0, 1, "pb", "su", "vss", "vss", "off"),
-        Device("ms2", "pfet_01v8", MIN_WIDTH, START_UP_LENGTH, 1, "su", "vss", "sw", "vdd", "pull"),
-        Device("ms4", "pfet_01v8", MIN_WIDTH, START_UP_LENGTH, 1, "sw", "vss", "vdd", "vdd", "pull"),
-        Device("ms3", "nfet_01v8", START_UP_PULL, 0.5, 1, "su", "nb", "vss", "vss", "triode"),
-        Device("mp3", "pfet_01v8", unit_p.w, unit_p.l, 1, "vbn", "pb", "vdd", "vdd", "sat"),
-        Device("mn3", "nfet_01v8", unit_n.w, unit_n.l, 1, "vbn", "vbn", "vss", "vss", "sat"),
-        Device("mp4", "pfet_01v8", unit_p.w, unit_p.l, 1, "vbnc", "pb", "vdd", "vdd", "sat"),
-        Device("mn4", "nfet_01v8", parts["m6a"].w, parts["m6a"].l, 1, "vbnc", "vbnc", "cb", "vss", "sat"),
-        _device("mn4b", "nfet_01v8", vbnc_squares, LENGTHS["unit_n"], 1, "cb", "vbnc", "vss", "vss", "triode"),
-        Device("mn5", "nfet_01v8", unit_n.w, unit_n.l, 1, "vbpc", "vbn", "vss", "vss", "sat"),
-        _device("mp5", "pfet_01v8", vbpc_squares, LENGTHS["diode"], 1, "vbpc", "vbpc", "vdd", "vdd", "sat"),
-        _device("mn6", "nfet_01v8", VCM_SQUARES, LENGTHS["diode"], 1, "cm1", "cm1", "vss", "vss", "sat"),
-        _device("mn7", "nfet_01v8", VCM_SQUARES, LENGTHS["diode"], 1, "vcm", "vcm", "cm1", "vss", "sat"),
-        _device("mn8", "nfet_01v8", vcm_upper, LENGTHS["diode"], 1, "vdd", "vdd", "vcm", "vss", "sat"),
+        _like(reference_p, "p1", REFERENCE_FINGERS, "pb", "pb", "vdd", "vdd"),
+        _like(reference_p, "p2", REFERENCE_FINGERS, "nb", "pb", "vdd", "vdd"),
+        _like(reference_p, "p3", REFERENCE_FINGERS, "rg", "pb", "vdd", "vdd"),
+        _like(reference_n, "n1", 1, "nb", "nb", "vss", "vss"),
+        _like(reference_n, "n2", PAIR_RATIO, "pb", "nb", "x", "vss"),
+        Device("rr", "nfet_01v8", resistor_width, LENGTHS["resistor"], 1, "x", "rg", "vss", "vss", "triode"),
+        Device("g1", "nfet_01v8", diode_width, LENGTHS["resistor"], 1, "rg", "rg", "vss", "vss", "sat"),
+        Device("s1", "nfet_01v8", *START_UP["s1"], 1, "pb", "su", "vss", "vss", "off"),
+        Device("s2", "pfet_01v8", *START_UP["s2"], 1, "su", "vss", "vdd", "vdd", "pull"),
+        Device("s3", "nfet_01v8", *START_UP["s3"], 1, "su", "rg", "vss", "vss", "triode"),
+        _like(reference_p, "pf", FLOOR_FINGERS, "vc1", "pb", "vdd", "vdd"),
+        _like(unit_n, "nc1", 1, "vc1", "vc1", "vss", "vss"),
+        _like(converter_p, "pc", CONVERTER_FINGERS, "cd", "cd", "vdd", "vdd"),
+        Device("mv", "nfet_01v8", RAMP_WIDTH, LENGTHS["ramp"], 1, "cd", "vtune", "z", "vss", "sat"),
+        _like(reference_n, "nlim", LIMIT_FINGERS, "z", "nb", "vss", "vss", "ramp"),
+        Device("pcb", "pfet_01v8", boost_width, LENGTHS["mirror_p"], 1, "vc1", "cd", "vdd", "vdd", "sat"),
+        _like(converter_p, "pcd", CONVERTER_FINGERS, "vc2", "cd", "vdd", "vdd"),
+        Device("md", "nfet_01v8", RANGE_DIODE_WIDTH, LENGTHS["range_diode"], 1, "vc2", "vc2", "srep", "vss", "sat"),
+        _like(pair, "m1r", 1, "vdd", "vcm", "srep", "vss"),
+        _like(unit_n, "n3r", replica_fingers, "srep", "vc1", "vss", "vss"),
+        _like(converter_p, "pcs", CONVERTER_FINGERS, "cs", "cd", "vdd", "vdd"),
+        _like(unit_n, "ncs", 1, "cs", "cs", "vss", "vss"),
+        _like(unit_n, "ncs2", 1, "srep", "cs", "vss", "vss"),
+        _like(unit_n, "nm", 1, "vc1m", "vc1", "vss", "vss"),
+        _like(unit_p, "pm", 1, "vc1m", "vc1m", "vdd", "vdd"),
+        _like(reference_p, "pv", replica_fingers * FLOOR_FINGERS, "vcm", "pb", "vdd", "vdd"),
+        _like(pair, "m1v", 1, "vcm", "vcm", "sb", "vss"),
+        Device("rb", "nfet_01v8", round(VCM_RESISTOR_SHARE * resistor_width, 2), LENGTHS["resistor"], 1,
+               "sb", "rg", "vss", "vss", "triode"),
+        _like(unit_p, "pn", 1, "vbnc", "vc1m", "vdd", "vdd"),
+        _like(cascode_n, "m6v", LEVEL_CASCODE_FINGERS, "vbnc", "vbnc", "t", "vss"),
+        Device("mt", "nfet_01v8", LEVEL_WIDTH, LENGTHS["level"], LEVEL_FINGERS, "t", "t", "sw", "vss", "sat"),
+        _like(pair, "m1w", 1, "vdd", "vcm", "sw", "vss"),
+        _like(unit_n, "ncb", replica_fingers + 1, "sw", "vc1", "vss", "vss"),
+        _like(unit_n, "nvb", 1, "vbpc", "vc1", "vss", "vss"),
+        _like(unit_p, "m5r", 1, "vbpc", "vbpc", "pr", "vdd"),
+        Device("m4r", "pfet_01v8", MIN_WIDTH, round(unit_p.l * REPLICA_SOURCE_RATIO * MIN_WIDTH / unit_p.w, 2), 1,
+               "pr", "vbpc", "vdd", "vdd", "triode"),
     ]
     bias_cell = Cell("gm_bias", list(BIAS_PORTS), bias, [])
-    figures = {"gm_tuned": gm_tuned, "gm1_tt": gm1_tt, "range_resistance": r_tuned,
-               "output_resistance": output_resistance, "lag_deg": math.degrees(lag),
-               "ro_lead_deg": math.degrees(ro_lead), "reach": reach, "cell_units": cell_units,
-               "cell_current": {c: cell_units * units[c] for c in CORNERS}, "source_tt": source_tt,
-               "vbnc_ss": vbnc, "vbpc_ss": ss["unit_p"].vdd - vsg_pc, "series": series}
-    return Sizing(targets, units, ota_cell, bias_cell, windows, vcm, vtune_tuned, figures, notes)
+
+    sizing = Sizing(targets, reference_scale, references, floors, ota_cell, bias_cell, {}, {}, 0.0, {}, notes)
+    sizing.reference_gate = dict(reference_gates) if reference_gates else {
+        c: models[c]["resistor"].vgs_strong(references[c], bias_cell.device("g1").squares) for c in CORNERS}
+
+    # common-mode windows and the generated levels at every corner
+    for c in CORNERS:
+        nodes = levels(table, sizing, c, converter_current(table, sizing, c, 0.0))
+        sizing.vcm[c] = nodes["vcm"]
+        sizing.window[c] = window(table, sizing, c, nodes)
+        w = sizing.window[c]
+        if w["high"] - w["low"] < 0.02:
+            raise SizingError(f"the common-mode window is closed at {c} ({w['low']:.3f} V to {w['high']:.3f} V)")
+        if not w["low"] <= sizing.vcm[c] <= w["high"]:
+            notes.append(f"MISS: by the equations vcm of {sizing.vcm[c]:.3f} V lies outside the {c} window "
+                         f"{w['low']:.3f} V to {w['high']:.3f} V; the operating point decides")
+    notes.append("vcm: " + ", ".join(f"{c} {sizing.vcm[c]:.3f} V in {sizing.window[c]['low']:.3f} to "
+                                     f"{sizing.window[c]['high']:.3f} V" for c in CORNERS))
+
+    # range device: the equations give gm_high at ss with vtune at its top
+    ss_gm = lambda squares: _with_range(sizing, squares) and cell_gm(table, sizing, "ss", targets.tune_max)
+    try:
+        range_squares = _solve(lambda sq: ss_gm(sq) - targets.gm_high, 0.05, 50.0)
+    except ValueError:
+        raise SizingError(f"no range device reaches {targets.gm_high * 1e6:g} uS at ss with vtune at "
+                          f"{targets.tune_max:g} V (the pair allows {ss_gm(50.0) * 1e6:.1f} uS)") from None
+    _with_range(sizing, range_squares)
+    mr = ota_cell.device("mr")
+    notes.append(f"range device {mr.w:.2f} um / {mr.l:.2f} um for {targets.gm_high * 1e6:g} uS at ss and vtune "
+                 f"{targets.tune_max:g} V")
+
+    # tuning law: gm over vtune through the converter, and the tuned point at tt
+    vtune_tuned = _solve(lambda v: cell_gm(table, sizing, "tt", v) - targets.gm, 0.0, targets.tune_max + 0.3)
+    if vtune_tuned > targets.tune_max:
+        raise SizingError(f"{targets.gm * 1e6:g} uS needs vtune = {vtune_tuned:.2f} V at tt")
+    sizing.vtune_tuned = vtune_tuned
+    reach = {c: cell_gm(table, sizing, c, targets.tune_max) for c in CORNERS}
+    floor = {c: cell_gm(table, sizing, c, 0.0) for c in CORNERS}
+    notes.append(f"tuned point: gm {targets.gm * 1e6:g} uS at vtune {vtune_tuned:.3f} V at tt")
+    notes.append("gm at vtune 0 V and {:.1f} V: ".format(targets.tune_max)
+                 + ", ".join(f"{c} {floor[c] * 1e6:.1f} and {reach[c] * 1e6:.1f} uS" for c in CORNERS))
+    if reach["ss"] < targets.gm_high * (1 - 1e-3):
+        notes.append(f"MISS: the equations give {reach['ss'] * 1e6:.1f} uS at ss and vtune {targets.tune_max:g} V, "
+                     f"below {targets.gm_high * 1e6:g} uS")
+    sizing.figures = {"reach": reach, "floor": floor, "cell_units": CELL_UNITS,
+                      "cell_current_ceiling": {c: CELL_UNITS * ceilings[c] for c in CORNERS},
+                      "cell_current_floor": {c: CELL_UNITS * floors[c] for c in CORNERS}}
+    return sizing
 
 
-def predict(table, sizing, corner="tt"):
-    """Node voltages and every device's current, gm and saturation margin from the equations"""
-    m = {key: Model(table, model, corner, LENGTHS[family]) for key, (model, family) in FAMILIES.items()}
-    unit = sizing.unit_current[corner]
-    vdd = m["unit_n"].vdd
+def _with_range(sizing, squares):
+    """Set the range device's width for the given squares at its length; True for use in expressions"""
+    device = sizing.ota.device("mr")
+    device.w = round(max(MIN_WIDTH, squares * device.l) / GRID) * GRID
+    device.w = round(device.w, 2)
+    return True
+
+
+# operating point by the equations
+
+def _models(table, corner):
+    return {family: Model(table, "pfet_01v8" if family.endswith("_p") else "nfet_01v8", corner, length)
+            for family, length in LENGTHS.items()}
+
+
+def converter_current(table, sizing, corner, vtune):
+    """Current of the tuning converter: a long NMOS on vtune, limited by a copy of the reference"""
+    m = _models(table, corner)
+    limit = LIMIT_FINGERS * sizing.reference_current[corner]
+    ramp = sizing.bias.device("mv")
+    if vtune <= 0.0:
+        return 0.0
+    # the limiting device holds its drain near 0.1 V until it saturates
+    # solve in decades of current, so that a picoampere is found as closely as a microampere
+    try:
+        decades = _solve(lambda d: m["ramp"].vgs_diode(10.0**d, ramp.squares, vsb=0.1) + 0.1 - vtune, -15.0, -3.0)
+    except ValueError:
+        return 0.0 if m["ramp"].vgs_diode(1e-15, ramp.squares, vsb=0.1) + 0.1 > vtune else limit
+    return min(10.0**decades, limit)
+
+
+def levels(table, sizing, corner, converter):
+    """vcm, the pair's source, vbnc, vbpc and vc2 at one corner"""
+    m = _models(table, corner)
     ota, bias = sizing.ota, sizing.bias
-    vcm = sizing.vcm[corner]
+    unit = tail_unit(sizing.reference_current[corner], converter)
+    finger = bias.device("m1v").squares
+    vdd = m["unit_n"].vdd
+    two_units = unit * TAIL_FINGERS / PAIR_FINGERS
 
-    def squares(cell, name):
-        return cell.device(name).squares
+    # vcm: a pair finger over the vcm stack's resistor, both on the floor so that vcm does not follow vtune
+    gate = sizing.reference_gate[corner]
+    resistor = bias.device("rb")
+    floor_units = tail_unit(sizing.reference_current[corner], 0.0) * TAIL_FINGERS / PAIR_FINGERS
+    try:
+        drop = _solve(lambda v: m["resistor"].triode_current(resistor.squares, gate, 0.0, v) - floor_units, 0.0, gate)
+    except ValueError:
+        raise SizingError(f"the vcm stack's resistor cannot carry {floor_units * 1e6:.2f} uA in triode at "
+                          f"{corner} with its gate at {gate:.3f} V") from None
+    vcm = drop + m["pair"].vgs(floor_units, finger, vsb=drop)
+    source = _solve(lambda vs: vs + m["pair"].vgs(two_units, finger, vsb=vs) - vcm, -0.5, vcm)
 
-    def below(model, current, sq, top):
-        """Source voltage of an NMOS whose gate sits at top"""
-        return _solve(lambda vs: vs + model.vgs(current, sq, vsb=vs) - top, -0.5, top)
+    # vbnc: a cascode finger over the level diode over a pair replica's source
+    level = bias.device("mt")
+    cascode = bias.device("m6v")
+    t = source + m["level"].vgs(unit, level.squares, vsb=source)
+    vbnc = t + m["cascode_n"].vgs(unit, cascode.squares, vsb=t)
 
-    def above(model, current, sq, bottom):
-        """Source voltage of a PMOS whose gate sits at bottom"""
-        return _solve(lambda vs: vs - model.vgs(current, sq, vsb=vdd - vs) - bottom, bottom, vdd + 0.5)
+    # vbpc: the PMOS cascode diode over a short triode source
+    replica = bias.device("m4r")
+    cascode_p = bias.device("m5r")
+    m4r = Model(table, "pfet_01v8", corner, LENGTHS["unit_p"])
+    drop_p = _solve(lambda v: m4r.triode_current(replica.squares, m["cascode_p"].vgs(unit, cascode_p.squares, vsb=v)
+                                                 + v, 0.0, v) - unit, 1e-3, 0.8)
+    vbpc = vdd - drop_p - m["cascode_p"].vgs(unit, cascode_p.squares, vsb=drop_p)
 
-    tail, sink, fold = TAIL_UNITS * unit, SINK_UNITS * unit, FOLD_UNITS * unit
-    cmfb = CMFB_TAIL_UNITS * unit
-    nodes = {"vdd": vdd, "vss": 0.0, "vcm": vcm, "inp": vcm, "inn": vcm, "outp": vcm, "outn": vcm,
-             "vtune": sizing.vtune_tuned}
-    nodes["vbn"] = m["unit_n"].vgs(unit, squares(bias, "mn3"))
-    # the cascode-replica diode over its triode device sets vbnc
-    def replica_gate(cb):
-        return cb + m["cascode_n"].vgs(unit, squares(bias, "mn4"), vsb=cb)
+    # vc2: the range diode on the source replica
+    diode = bias.device("md")
+    vc2 = source + m["range_diode"].vgs_diode(max(converter, 1e-15), diode.squares, vsb=source)
+    vc2 = min(vc2, vdd - VC2_HEADROOM)
+    return {"vcm": vcm, "source": source, "sb": drop, "t": t, "vbnc": vbnc, "vbpc": vbpc, "pr": vdd - drop_p,
+            "vc2": vc2, "unit": unit, "gate": gate}
 
-    nodes["cb"] = _solve(lambda cb: m["unit_n"].triode_current(squares(bias, "mn4b"), replica_gate(cb), 0.0, cb)
-                         - unit, 1e-3, 0.8)
-    nodes["vbnc"] = replica_gate(nodes["cb"])
-    nodes["vbpc"] = vdd - m["diode_p"].vgs(unit, squares(bias, "mp5"))
-    nodes["sp"] = nodes["sn"] = below(m["pair"], tail, squares(ota, "m1"), vcm)
-    nodes["fn"] = nodes["fp"] = above(m["cascode_p"], sink, squares(ota, "m5a"), nodes["vbpc"])
-    nodes["xn"] = nodes["xp"] = below(m["cascode_n"], sink, squares(ota, "m6a"), nodes["vbnc"])
-    nodes["vcmp"] = vdd - m["unit_p"].vgs(fold, squares(ota, "m4a"))
-    nodes["vcms"] = vdd - m["unit_p"].vgs(cmfb, squares(ota, "m12"))
-    nodes["k1"] = nodes["k2"] = above(m["cascode_p"], cmfb, squares(ota, "m11c"), nodes["vbpc"])
-    nodes["tc1"] = nodes["tc2"] = below(m["cmfb"], cmfb / 2, squares(ota, "m8a"), vcm)
-    nodes["nb"] = Model(table, "nfet_01v8", corner, LENGTHS["reference"]).vgs(unit, squares(bias, "mn1"))
-    nodes["pb"] = vdd - m["unit_p"].vgs(unit, squares(bias, "mp1"))
-    nodes["rs"] = nodes["nb"] - Model(table, "nfet_01v8", corner, LENGTHS["reference"]).vgs(
-        unit, squares(bias, "mn2"))
+
+def window(table, sizing, corner, nodes):
+    """Common-mode window: the tail and pair under vcm, the two PMOS devices over it"""
+    m = _models(table, corner)
+    ota = sizing.ota
+    unit = nodes["unit"]
+    tail = TAIL_FINGERS * unit
+    margin = sizing.targets.margin if corner in MARGIN_CORNERS else 0.0
+    swing = sizing.targets.swing
+    tail_v = m["unit_n"].vdsat(unit, ota.device("m3a").squares / ota.device("m3a").m) + margin + swing
+    pair_finger = ota.device("m1").squares / ota.device("m1").m
+    low = tail_v + m["pair"].vgs(tail / PAIR_FINGERS, pair_finger, vsb=tail_v)
+    unit_p = ota.device("m4a").squares / ota.device("m4a").m
+    high = (m["unit_p"].vdd - 2 * (m["unit_p"].vdsat(unit, unit_p) + margin) - swing)
+    return {"low": low, "high": high, "centre": (low + high) / 2}
+
+
+def cell_gm(table, sizing, corner, vtune):
+    """gm of the cell through the converter, the range device and the pair"""
+    m = _models(table, corner)
+    converter = converter_current(table, sizing, corner, vtune)
+    nodes = levels(table, sizing, corner, converter)
+    tail = TAIL_FINGERS * nodes["unit"]
+    pair = sizing.ota.device("m1")
+    gm1 = m["pair"].gm(tail, pair.squares)
+    source = nodes["source"]
+    resistance = m["range"].triode_resistance(sizing.ota.device("mr").squares, nodes["vc2"], source)
+    # the sources move, so the body effect adds gmb to each side's gm1 across the range device
+    return 1 / (2 / gm1 + m["pair"].p["n"] * resistance)
+
+
+def predict(table, sizing, corner="tt", vtune=None):
+    """Node voltages and the current, gm and saturation margin of every device whose current the equations
+    give; the converter's devices, whose current follows vtune through the ramp device, are left to the
+    region check"""
+    m = _models(table, corner)
+    vtune = sizing.vtune_tuned if vtune is None else vtune
+    converter = converter_current(table, sizing, corner, vtune)
+    nodes = levels(table, sizing, corner, converter)
+    ota, bias = sizing.ota, sizing.bias
+    vdd = m["unit_n"].vdd
+    unit = nodes["unit"]
+    reference = sizing.reference_current[corner]
+    vcm = nodes["vcm"]
+    tail = TAIL_FINGERS * unit
+    finger = tail / PAIR_FINGERS
+    sq = {d.name: d.squares / d.m for d in ota.devices + bias.devices}
+
+    def below(model, current, squares, top):
+        return _solve(lambda vs: vs + model.vgs(current, squares, vsb=vs) - top, -0.5, top)
+
+    def above(model, current, squares, bottom):
+        return _solve(lambda vs: vs - model.vgs(current, squares, vsb=vdd - vs) - bottom, bottom, vdd + 0.5)
+
+    v = {"vdd": vdd, "vss": 0.0, "vcm": vcm, "inp": vcm, "inn": vcm, "outp": vcm, "outn": vcm,
+         "vtune": vtune, "vbnc": nodes["vbnc"], "vbpc": nodes["vbpc"], "vc2": nodes["vc2"]}
+    v["vc1"] = m["unit_n"].vgs(unit, sq["m3a"])
+    v["sp"] = v["sn"] = below(m["pair"], finger, sq["m1"], vcm)
+    v["d1n"] = v["d1p"] = below(m["cascode_n"], tail / CASCODE_FINGERS, sq["m6a"], v["vbnc"])
+    v["pn"] = v["pp"] = above(m["cascode_p"], unit, sq["m5a"], v["vbpc"])
+    v["vcmp"] = vdd - m["unit_p"].vgs(unit, sq["m4a"])
+    v["k1"] = v["k2"] = above(m["cascode_p"], unit / 2, sq["m11c"], v["vbpc"])
+    v["vcms"] = vdd - m["unit_p"].vgs(unit / 2, sq["m12"])
+    v["tc1"] = v["tc2"] = below(m["cmfb"], unit / 2, sq["m8a"], vcm)
+    v["pb"] = vdd - m["reference_p"].vgs(reference, sq["p1"] * REFERENCE_FINGERS)
+    v["nb"] = m["reference_n"].vgs(reference, sq["n1"])
+    v["rg"] = nodes["gate"]
+    v["vc1m"] = vdd - m["unit_p"].vgs(unit, sq["pm"])
+    v["sb"] = nodes["sb"]
+    v["srep"] = v["sw"] = nodes["source"]
+    v["t"] = nodes["t"]
+    v["pr"] = nodes["pr"]
 
     # device currents by role in the circuit
-    currents = {"m1": tail, "m2": tail, "m3a": tail, "m3b": tail, "m4a": fold, "m4b": fold,
-                "m5a": sink, "m5b": sink, "m6a": sink, "m6b": sink, "m7a": sink, "m7b": sink,
-                "m8a": cmfb / 2, "m8b": cmfb / 2, "m9a": cmfb / 2, "m9b": cmfb / 2, "m10a": cmfb,
-                "m10b": cmfb, "m11": cmfb, "m11c": cmfb, "m12": cmfb, "m12c": cmfb,
-                "mn1": unit, "mn2": unit, "mp1": unit, "mp2": unit, "mp3": unit, "mn3": unit,
-                "mp4": unit, "mn4": unit, "mn5": unit, "mp5": unit}
-    families = {"m1": "pair", "m2": "pair", "m5a": "cascode_p", "m5b": "cascode_p", "m11c": "cascode_p",
-                "m12c": "cascode_p", "m6a": "cascode_n", "m6b": "cascode_n", "m8a": "cmfb", "m8b": "cmfb",
-                "m9a": "cmfb", "m9b": "cmfb", "mn4": "cascode_n", "mp5": "diode_p"}
+    currents = {"m1": tail, "m2": tail, "m3a": tail, "m3b": tail, "m6a": tail, "m6b": tail, "m5a": tail,
+                "m5b": tail, "m4a": tail, "m4b": tail, "m8a": unit / 2, "m8b": unit / 2, "m9a": unit / 2,
+                "m9b": unit / 2, "m10a": unit, "m10b": unit, "m11": unit, "m11c": unit, "m12": unit,
+                "m12c": unit, "p1": reference, "p2": reference, "p3": reference, "n1": reference,
+                "n2": reference, "pf": reference * FLOOR_FINGERS / REFERENCE_FINGERS,
+                "nc1": unit, "nm": unit, "pm": unit, "pv": 2 * reference * FLOOR_FINGERS / REFERENCE_FINGERS,
+                "m1v": 2 * reference * FLOOR_FINGERS / REFERENCE_FINGERS, "pn": unit,
+                "m6v": unit, "mt": unit, "nvb": unit, "m5r": unit}
+    families = {"m1": "pair", "m2": "pair", "m6a": "cascode_n", "m6b": "cascode_n", "m5a": "cascode_p",
+                "m5b": "cascode_p", "m11c": "cascode_p", "m12c": "cascode_p", "m5r": "cascode_p",
+                "m8a": "cmfb", "m8b": "cmfb", "m9a": "cmfb", "m9b": "cmfb", "p1": "reference_p",
+                "p2": "reference_p", "p3": "reference_p", "pf": "reference_p", "n1": "reference_n",
+                "n2": "reference_n", "g1": "resistor", "m1v": "pair", "m6v": "cascode_n", "mt": "level",
+                "pv": "reference_p"}
     rows = []
     for cell in (ota, bias):
         for device in cell.devices:
-            if device.name not in currents:
+            if device.name not in currents or device.d not in v or device.s not in v:
                 continue
             current = currents[device.name]
             family = families.get(device.name, "unit_p" if device.model == "pfet_01v8" else "unit_n")
-            model = m[family] if device.name not in ("mn1", "mn2") else Model(
-                table, "nfet_01v8", corner, LENGTHS["reference"])
             sign = 1 if device.model == "nfet_01v8" else -1
-            vds = sign * (nodes[device.d] - nodes[device.s])
             rows.append({"cell": cell.name, "device": device.name, "id": current,
-                         "gm": model.gm(current, device.squares), "vds": vds,
-                         "vdsat": model.vdsat(current, device.squares)})
-    return nodes, rows
+                         "gm": m[family].gm(current, device.squares),
+                         "vds": sign * (v[device.d] - v[device.s]),
+                         "vdsat": m[family].vdsat(current, device.squares)})
+    return v, rows
 
 
 def summary(sizing):
@@ -576,7 +662,9 @@ def summary(sizing):
         return {"name": c.name, "ports": c.ports, "matched": c.matched,
                 "devices": [{"name": d.name, "model": d.model, "w_um": d.w, "l_um": d.l, "fingers": d.m,
                              "d": d.d, "g": d.g, "s": d.s, "b": d.b, "role": d.role} for d in c.devices]}
-    return {"generator": "python3 -m rotaxa size", "unit_current_a": sizing.unit_current,
+    return {"generator": "python3 -m rotaxa size", "reference_scale": sizing.reference_scale,
+            "reference_current_a": sizing.reference_current, "reference_gate_v": sizing.reference_gate,
+            "unit_current_a": sizing.unit_current,
             "vcm_v": sizing.vcm, "vtune_tuned_v": sizing.vtune_tuned, "window_v": sizing.window,
             "figures": sizing.figures, "notes": sizing.notes, "gm_ota": cell(sizing.ota),
             "gm_bias": cell(sizing.bias)}

@@ -99,3 +99,18 @@ def test_cell_current_is_largest_over_vtune(root, tmp_path, cell_current, cell_c
     print(f"idd {cell_current * 1e6:g} uA {cell_current_slope * 1e6:+g} uA/V vtune: "
           f"bench {figures['icell_ua']:g} uA, hand {hand:g} uA")
     assert figures["icell_ua"] == pytest.approx(hand, abs=1e-3)
+
+
+def test_gm_at_the_ends_of_the_control_range(root, tmp_path):
+    figures = bench(root, tmp_path)
+    # gm = 100 uS (vtune + 0.3) / 2.4 gives 12.5 uS at 0 V and 87.5 uS at 1.8 V
+    print(f"gm at 0 V {figures['gm_low_us']:.4f} uS, at 1.8 V {figures['gm_high_us']:.4f} uS")
+    assert figures["gm_low_us"] == pytest.approx(12.5, rel=1e-4)
+    assert figures["gm_high_us"] == pytest.approx(87.5, rel=1e-4)
+
+
+def test_an_end_out_of_mode_prints_no_gm(root, tmp_path):
+    figures = bench(root, tmp_path, mode_step=0.1)
+    print(f"mode left above 1.5 V: figures {sorted(figures)}")
+    assert "gm_high_us" not in figures
+    assert figures["gm_low_us"] == pytest.approx(12.5, rel=1e-4)

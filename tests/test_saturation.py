@@ -10,6 +10,7 @@ X1 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 X2 sp vtune sn vss sky130_fd_pr__nfet_01v8 w=1 l=1
 X3 vdd sp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
 X4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X5 fp inn sn vss sky130_fd_pr__nfet_01v8 w=1 l=1
 .ends gm_ota
 """
 
@@ -32,7 +33,7 @@ def saturation(root):
     return saturation
 
 
-BASE = {"x0": (0.5, 0.1), "x1": (0.3, 0.2), "x2": (0.0, 0.3), "x3": (0.0, 0.4), "x4": (0.0, 0.2)}
+BASE = {"x0": (0.5, 0.1), "x1": (0.3, 0.2), "x2": (0.0, 0.3), "x3": (0.0, 0.4), "x4": (0.0, 0.2), "x5": (0.6, 0.2)}
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -45,7 +46,7 @@ def test_least_margin_in_either_case(saturation, order):
 
 
 def test_range_device_capacitor_and_dummy_are_left_out(saturation):
-    assert set(saturation.devices_meant_saturated(NETLIST)) == {"x0", "x1"}
+    assert set(saturation.devices_meant_saturated(NETLIST)) == {"x0", "x1", "x5"}
 
 
 def test_pmos_margin_uses_the_magnitude(saturation):
@@ -64,8 +65,76 @@ def test_three_part_device_names_are_read(saturation):
     "no tables at all\n",
     log([{"x0": (0.5, 0.1)}]),
     log([BASE]).replace("0.3 ", "0.3x ", 1),
-    log([BASE]).replace("  vdsat 0.1 0.2 0.3 0.4 0.2\n", "  vdsat 0.1 0.2\n"),
+    log([BASE]).replace("  vdsat 0.1 0.2 0.3 0.4 0.2 0.2\n", "  vdsat 0.1 0.2\n"),
 ])
 def test_missing_or_garbled_tables_fail(saturation, text):
     with pytest.raises(saturation.MarginError):
         saturation.worst_margin(text, NETLIST)
+
+
+EXTRACTED = """* gm_ota extracted, drain and source in either order
+.subckt gm_ota inp inn outp outn vc1 vc2 vcm vbnc vbpc vdd vss
+X0 d1n inp sp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X1 sp inp d1n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X2 sn inn d1p vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X3 d1p inn sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X4 vss vc1 sp vss sky130_fd_pr__nfet_01v8 w=2 l=2
+X5 sn vc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
+X6 sn vc2 sp vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.7
+X7 outn vbnc d1n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X8 vdd sp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=1.8
+X9 vdd sn vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=1.8
+.ends gm_ota
+"""
+
+
+def test_range_device_on_another_gate_net_is_left_out(saturation):
+    netlist = NETLIST.replace("vtune", "vc2")
+    kept = saturation.devices_meant_saturated(netlist)
+    print(f"kept {sorted(kept)} with the range device gated by vc2")
+    assert set(kept) == {"x0", "x1", "x5"}
+
+
+@pytest.mark.parametrize("name", ["X2", "xmr_0", "X42", "xrange"])
+@pytest.mark.parametrize("pins", ["sp vbn sn", "sn vbn sp"])
+def test_device_joining_the_pair_sources_is_left_out_whatever_its_name(saturation, name, pins):
+    netlist = NETLIST.replace("X2 sp vtune sn", f"{name} {pins}")
+    kept = saturation.devices_meant_saturated(netlist)
+    print(f"{name} {pins}: kept {sorted(kept)}")
+    assert set(kept) == {"x0", "x1", "x5"}
+
+
+def test_extracted_pair_in_either_order_leaves_out_range_device_and_capacitors(saturation):
+    kept = saturation.devices_meant_saturated(EXTRACTED)
+    print(f"kept {sorted(kept)}")
+    assert set(kept) == {"x0", "x1", "x2", "x3", "x4", "x5", "x7"}
+
+
+def test_range_device_margin_is_not_the_least(saturation):
+    margins = {name: (0.5, 0.1) for name in ("x0", "x1", "x2", "x3", "x4", "x5", "x7")}
+    text = log([dict(margins, x6=(0.01, 0.084))])
+    margin, _, device = saturation.worst_margin(text, EXTRACTED)
+    print(f"least margin {margin * 1e3:.0f} mV at {device}")
+    assert margin == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("netlist", [
+    NETLIST.replace("X0 fn inp sp", "X0 fn vbn sp"),
+    NETLIST.replace("X5 fp inn sn", "X5 fp vbn sn"),
+    NETLIST.replace(".subckt gm_ota inp inn outp outn", ".subckt gm_ota outp outn inp inn"),
+    EXTRACTED.replace("X0 d1n inp", "X0 d1n inn").replace("X1 sp inp", "X1 sp inn"),
+])
+def test_missing_input_pair_fails(saturation, netlist):
+    with pytest.raises(saturation.MarginError) as error:
+        saturation.devices_meant_saturated(netlist)
+    print(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("netlist", [
+    NETLIST.replace("X5 fp inn sn", "X5 fp inn sp"),
+    EXTRACTED.replace("sn", "sp"),
+])
+def test_pair_on_one_source_net_fails(saturation, netlist):
+    with pytest.raises(saturation.MarginError) as error:
+        saturation.devices_meant_saturated(netlist)
+    print(f"refused: {error.value}")

@@ -30,7 +30,7 @@ CORNERS = {
     "ss_cold": ("ss", 1.62, -40.0),
     "ff_hot": ("ff", 1.62, 125.0),
 }
-LENGTHS_UM = (0.5, 1.0, 2.0, 4.0)
+LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
 
 # bench geometry and bias
 WIDTH_PER_LENGTH = 4.0
@@ -48,7 +48,7 @@ CHECK_IC = (0.1, 10.0)
 REFERENCE_IC = 1.0
 GM_ERROR_LIMIT = 0.10
 MINIMUM_POINTS = 20
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = 2
 BOLTZMANN_V_PER_K = 8.617333262e-5
 
 QUANTITIES = ("id", "gm", "gds", "cgg", "capbd")

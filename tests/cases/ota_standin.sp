@@ -13,7 +13,7 @@
 .param cell_current_slope = 0
 .model standin_n nmos level=1
 
-.subckt gm_ota inp inn outp outn vtune vcm vbn vbnc vbpc vdd vss
+.subckt gm_ota inp inn outp outn vc1 vc2 vcm vbnc vbpc vdd vss
 * input pole
 * With the 1 ohm resistor, pole_time is the time constant, 1 / (2 pi fp) for a pole at fp.
 ein drive vss inp inn 1
@@ -22,11 +22,11 @@ cpole slow vss {pole_time}
 
 * tanh pair
 * A tail current of 1 A keeps the pair linear over every input the bench applies.
-bgm outn outp i = tail_current / 2 * tanh(2 * (gm_floor + gm_top * (v(vtune) + 0.3) / 2.4 - dip_depth * exp(-((v(vtune) - 1.05) / 0.03) ^ 2)) * v(slow) / tail_current)
+bgm outn outp i = tail_current / 2 * tanh(2 * (gm_floor + gm_top * (v(vc2) + 0.3) / 2.4 - dip_depth * exp(-((v(vc2) - 1.05) / 0.03) ^ 2)) * v(slow) / tail_current)
 rout outp outn {output_resistance}
 
 * common mode: each output tied to vcm, shifted by mode_step above vtune = 1.5 V
-bshift shift vss v = mode_step * (v(vtune) > 1.5 ? 1 : 0)
+bshift shift vss v = mode_step * (v(vc2) > 1.5 ? 1 : 0)
 ecm cm vss vol = v(vcm) + v(shift)
 rcmp outp cm {common_mode_resistance}
 rcmn outn cm {common_mode_resistance}
@@ -34,12 +34,14 @@ rcmn outn cm {common_mode_resistance}
 * supply current
 * The transistor only fills the saturation tables, and its gate at vss keeps it off.
 mstandin vdd vss vss vss standin_n w=1u l=1u
-bdd vdd vss i = cell_current + cell_current_slope * v(vtune)
+bdd vdd vss i = cell_current + cell_current_slope * v(vc2)
 .ends gm_ota
 
-.subckt gm_bias vbn vbnc vbpc vcm vdd vss
+.subckt gm_bias vtune vc1 vc2 vcm vbnc vbpc vdd vss
+* vc2 follows vtune
+evc2 vc2 vss vtune vss 1
 vvcm vcm vss 1.0
-rbn vbn vss 1meg
+rc1 vc1 vss 1meg
 rbnc vbnc vss 1meg
 rbpc vbpc vss 1meg
 .ends gm_bias

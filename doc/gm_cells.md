@@ -1,71 +1,101 @@
 # Transconductor and bias cells
 
-gm_ota is the filter's transconductor, a folded cascode with an NMOS input pair, and gm_bias generates every bias the cells need. Both are sized by `python3 -m rotaxa size designs/lpf5.toml` from the targets in the design file's `[transconductor]` table and the device table in rotaxa/kits/sky130A_devices.toml, which `python3 -m rotaxa.kits.characterise` fits to ngspice sweeps of nfet_01v8 and pfet_01v8 at the five corners and crossings. `python3 -m rotaxa layout designs/lpf5.toml` draws both cells with Magic into build/layout/.
+gm_ota is the filter's transconductor and gm_bias turns the one tuning control, vtune, into every bias the cells need. Both are sized by `python3 -m rotaxa size designs/lpf5.toml` from the targets in the design file's `[transconductor]` table and the device table in rotaxa/kits/sky130A_devices.toml, which `python3 -m rotaxa.kits.characterise` fits to ngspice sweeps of nfet_01v8 and pfet_01v8 from 0.5 um to 16 um of length at the five corners and crossings. `python3 -m rotaxa layout designs/lpf5.toml` draws both cells with Magic into build/layout/.
 
 ## gm_ota
 
-The input pair sits on a split tail, one current sink under each source, and the range device, an NMOS in triode between the two sources, degenerates the pair. vtune drives its gate directly, so gm rises with vtune at constant current:
+gm_ota is a telescopic cascode. The NMOS input pair sits on a split tail, one current sink under each source, and the range device, an NMOS in triode between the two sources, degenerates the pair:
 
-gm = 1 / (2 / gm1 + R(vtune))
+gm = 1 / (2 / gm1 + n R)
 
-where gm1 is one input device's transconductance and R the range device's resistance. PMOS folding sources, PMOS and NMOS cascodes and NMOS sinks form the output. A differential-difference CMFB (two NMOS pairs comparing outp and outn with vcm) drives the folding sources through a cascoded PMOS diode, so the output common mode follows vcm with no systematic offset. A PMOS capacitor from each source to vdd adds phase lead against the lag of the folding nodes. Every mirror is built from equal fingers, and each finger is its own instance in the netlist, as the layout extracts it.
+where gm1 is one input device's transconductance, R the range device's resistance and n the pair's slope factor, which counts the body effect of the moving sources. NMOS cascodes over the pair and PMOS cascodes over PMOS current sources form the output. A differential-difference CMFB (two NMOS pairs comparing outp and outn with vcm) drives the PMOS sources through a cascoded PMOS diode, so the output common mode follows vcm. A PMOS capacitor from each source of the pair to vdd adds phase lead against the lag of the cascode nodes.
+
+The pair's current is also the output current, so a cell of 33 uA carries 14 to 16 uA in each side of the pair. The folded cascode of the first design needed the same current twice, once in the pair and once in the output branch, and reached only 10 uA a side within the 40 uA row, which left its linearity at 11.6% at tt and its folding nodes lagging by up to 0.9 degrees. Because every input sits at the output common mode of another cell, the telescopic stack fits between the rails as long as the input device's gate-source voltage exceeds its own and the cascode's saturation voltages and the swing, which holds at every corner.
 
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | input | differential input, common mode vcm |
 | outp, outn | output | differential output current; i = gm (vinp - vinn) leaves outp and enters outn |
-| vtune | input | gate of the range device, gm rises with voltage |
+| vc1 | input | gate of the tail, CMFB tail and bias mirror devices |
+| vc2 | input | gate of the range device |
 | vcm | input | common-mode reference of the CMFB |
-| vbn | input | gate of the tail, sink and CMFB tail devices |
 | vbnc | input | gate of the NMOS cascodes |
 | vbpc | input | gate of the PMOS cascodes |
 | vdd, vss | supply | vss also taps the substrate |
 
 ## gm_bias
 
-A weak-inversion beta multiplier, whose resistor is a string of NMOS devices in triode with their gates at vdd, sets the unit current. A start-up branch pulls the multiplier out of its zero-current state and then turns off. PMOS mirrors feed the vbn diode, the vbnc generator (a cascode-replica diode over a triode device, which sets the sinks' drain voltage) and, through an NMOS mirror, the vbpc diode. vcm comes from three NMOS diodes in series between the rails, tapped above the second, because the common-mode window follows vdd while a current-fed stack follows the threshold and misses the window at ss, -40 C.
+A weak-inversion beta multiplier sets the reference current. Its resistor is an NMOS in triode whose gate sits on a diode of the same length carrying the reference current, so that the resistor's overdrive follows the reference instead of vdd. The reference spreads by 1.23 over the corners and crossings (1.17 over tt, ss and ff) instead of the 2.36 of the first design's vdd-gated resistor, and its mirror devices run in strong inversion over large areas, which holds its mismatch to 2.7% (row bias_mismatch). A start-up branch pulls the multiplier out of its zero-current state and then turns off.
 
-The bias current does not depend on vtune. The range device carries the whole tuning range, so the cell current is flat over tuning, and its floor and ceiling are both the reference current of the corner.
+vtune drives the tuning converter, a long NMOS whose current rises with vtune and is limited by a copy of three reference currents. The converter current sets both controls of the cell:
+
+- vc1, the tail bias, is a diode fed by a floor of one reference current plus a twelfth of the converter current, so the tail current is clamped between a floor and a ceiling a quarter above it.
+- vc2 is the gate of a diode-connected replica of the range device that carries the converter current on a replica of the pair's source. The range device's overdrive then follows the converter current and not its own threshold, which keeps the tuning law gentle at the tuned point.
+
+vcm comes from a replica input finger over a triode device gated like the reference's resistor, both on the floor current, so vcm does not move with vtune and follows the pair's gate-source voltage. vbnc is a cascode replica over a wide diode over a replica of the pair's source, and vbpc a PMOS cascode diode over a narrow triode source in the wide-swing arrangement.
 
 | Port | Direction | Description |
 |---|---|---|
-| vbn, vbnc, vbpc | output | biases of gm_ota |
-| vcm | output | common-mode level, about 0.65 of vdd |
+| vtune | input | cutoff control; gm rises monotonically with it from -0.3 V to 2.1 V |
+| vc1, vc2, vbnc, vbpc | output | biases of gm_ota |
+| vcm | output | common-mode level, about 0.9 V |
 | vdd, vss | supply | vss also taps the substrate |
-
-## Layout
-
-Both cells are drawn by Magic's device generators in rows, n-channel rows first, with the p-channel rows in one n-well. A p+ guard ring tied to vss surrounds each cell and an n+ ring tied to vdd surrounds the n-well. The input pair of gm_ota is common-centroid (ABBA) with a shorted dummy at each end, and every port is labelled on metal. The layout-rule script checks the rings and the pair order on the drawn cells, and the fault deleted_guard_ring, which leaves gm_ota's p+ ring out, must make it fail.
 
 ## Sizing
 
-The unit current is set so that twelve cells and the bias draw 0.90 mA at their worst corner (ff), 90% of the supply row. The reference current spreads by 2.3 between ss and ff, so the cell draws about 30 uA at ss and 70 uA at ff. The input pair is sized for an inversion coefficient of 0.3, the range device to leave a twentieth of the degeneration at vtune = 1.8 V, and the common-mode window is computed at every corner and crossing from the devices' saturation voltages plus a 50 mV margin, the 50 mV swing and, at the folding and sink nodes, the signal current over the cascode's gm. The cascode biases are sized at ss, where the saturation row applies. The sizing predicts every device's current, gm and saturation margin, and build/size/operating_point_CORNER.md compares them with an ngspice operating point of the netlists. A device in the wrong region at tt, ss or ff, or a gm more than 10% off at tt, fails the step.
+The unit current is set so that the cell, at the ceiling of its tail current, draws 95% of the 40 uA row at the corner or crossing where the reference is highest. The device table's equations miss the reference current by tens of percent, because its gate diode works in strong inversion where the fit is weakest, so the size step corrects the reference's scale by operating-point runs of gm_bias at every corner in four fixed steps and sizes the rest from the measured currents. The input pair is sized for an inversion coefficient of 0.7 and the range device so that the equations give 70 uS at ss with vtune at 1.8 V.
+
+The size step then compares an ngspice operating point with the equations' prediction at tt, ss and ff, at vtune 0 V and at the tuned vtune (build/size/operating_point_CORNER_POINT.md). At 0 V the converter is off and every current follows from the reference, so gm is held to the equations within 10% at tt. At the tuned vtune only the regions are checked, because the converter's current there rests on the ramp device's model.
+
+The size step also computes the limits of the rows gm_tune_floor and gm_tune_ceiling. It measures the cell's own differential input and output capacitance at tt (10.2 fF and 6.9 fF), adds them to each ladder node of the synthesis, takes the MIM unit's value at each capacitor corner from the kit's area and perimeter capacitance, and finds the gm that puts the filter's -3 dB point at 2.0 MHz at ff with the capacitors at cap low (33.72 uS) and at 3.0 MHz at ss with the capacitors at cap high (66.50 uS). A test holds the numbers in signoff/lpf5.toml to these.
+
+## Layout
+
+Both cells are drawn by Magic's device generators in rows, n-channel rows first, with the p-channel rows in one n-well. A p+ guard ring tied to vss surrounds each cell and an n+ ring tied to vdd surrounds the n-well. The input pair of gm_ota is common-centroid (ABBA) with a shorted dummy at each end, and every port is labelled on metal. The layout-rule script checks the rings and the pair order on the drawn cells. gm_ota takes 1,892 um^2 and gm_bias 5,446 um^2, most of it the reference's long devices.
 
 ## Figures
 
-Measured by the ota bench on the extracted cells (`signoff run signoff/lpf5.toml`), at the vtune that gives 50 uS:
+Measured by the ota and mismatch benches on the extracted cells in `signoff run signoff/lpf5.toml`:
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| vtune for 50 uS (V) | 1.168 | 1.328 | 1.213 | 0 to 1.8 at tt (ota_gm) |
-| Net phase error of gm at 2.5 MHz (deg) | 0.158 | 0.893 | 0.432 | at most 0.1 |
-| Differential output resistance (MOhm) | 37.1 | 45.8 | 26.4 | at least 10 |
-| Cell current, vtune 0 to 1.8 V (uA) | 44.8 | 29.8 | 70.1 | at most 40 |
-| Change of gm over 100 mV peak (%) | 11.6 | 33.5 | 3.03 | at most 2 |
+| vtune for 50 uS (V) | 0.713 | 0.801 | 0.685 | 0 to 1.8 at tt (ota_gm) |
+| gm at vtune 0 V (uS) | 1.48 | 1.09 | 2.05 | at most 33.72 (gm_tune_floor) |
+| gm at vtune 1.8 V (uS) | 93.9 | 74.8 | 119.0 | at least 66.50 (gm_tune_ceiling) |
+| Net phase error of gm at 2.5 MHz (deg) | 0.012 | 0.117 | 0.104 | at most 0.1 |
+| Differential output resistance (MOhm) | 40.5 | 38.3 | 37.1 | at least 10 |
+| Cell current, vtune 0 to 1.8 V (uA) | 33.2 | 32.0 | 37.1 | at most 40 |
+| Change of gm over 100 mV peak (%) | 8.35 | 9.95 | 5.63 | at most 2 |
 | gm monotonic over -0.3 to 2.1 V, in mode | yes | yes | yes | yes |
-| Least saturation margin with the swing (mV) | 71.6 | 78.6 | 74.0 | at least 50 at ss |
+| Least saturation margin with the swing (mV) | 42.6 | 62.9 | 33.2 | at least 50 at ss |
+| Spread of the gm ratio of two cells, 30 samples | 1.29% | | | at most 1.41% at tt (gm_mismatch) |
+| Spread of the bias unit current, 30 samples | 2.70% | | | at most 3.3% at tt (bias_mismatch) |
+
+The mismatch deck measures two gm_ota on one gm_bias at vtune 0.71 V, the tuned point at tt, with both cells' outputs held at vcm by voltage sources. A cell whose outputs float at DC integrates its own offset current and rails, so floating outputs would measure the PMOS sources' mismatch instead of gm's.
 
 The rows that are not met are listed in signoff/pending with these figures. The vtune sweep at the corners and crossings is in doc/vtune_sweep.md.
 
 ## Attempts on the rows that are not met
 
-Each attempt below was a full sizing, layout and sign-off run, in this order.
+Phase error, signed (positive is a lead), on the extracted cell at the vtune that gives 50 uS. Each attempt was a full sizing, layout and ota bench run.
 
-| Attempt | Phase error tt / ss / ff (deg) | gm change tt / ss / ff (%) | Saturation margin at ss (mV) |
+| Attempt | tt | ss | ff |
 |---|---|---|---|
-| 1. Sink current of 3 units, source capacitors sized at tt | 0.415 / 1.517 / 0.383 | 31.3 / 98.7 / 2.97 | -50.2 |
-| 2. Sink current of 6 units, so the output branch carries the signal current | 0.277 / 1.135 / 0.437 | 14.1 / 36.6 / 2.31 | 13.2 |
-| 3. Folding sources at L = 0.5 um, for less folding-node capacitance | 0.177 / 0.880 / 0.412 | 14.3 / 36.7 / 2.35 | 8.9 |
-| 4. Cascode biases sized at ss with the folding node's signal swing | 0.158 / 0.893 / 0.432 | 11.6 / 33.5 / 3.03 | 78.6 |
+| 1. Lead capacitors 1.8 um, pair at an inversion coefficient of 0.35 | -0.062 | -0.181 | +0.059 |
+| 2. NMOS cascodes at an inversion coefficient of 4, for less capacitance on the cascode nodes | -0.086 | -0.228 | +0.052 |
+| 3. Lead capacitors 0.42 um | -0.121 | -0.221 | -0.019 |
+| 4. Pair at an inversion coefficient of 0.7, for less gm1 and a smaller range resistance | -0.007 | -0.114 | +0.112 |
+| 5. Pair at an inversion coefficient of 1.0, lead capacitors 1.4 um | -0.010 | -0.111 | +0.109 |
 
-The phase error does not follow the source capacitors at ss. Their lead grows with the square of the range device's resistance at the tuned point, which is largest at ff (where the input pair has the most gm) and smallest at ss, while the folding-node lag is largest at ss, where the current is least. Without the source capacitors the schematic's lag is 0.37, 0.55 and 0.22 degrees at tt, ss and ff, so even a lead that is the same at every corner, as a feedforward capacitor from each input to the opposite folding node would give, leaves 0.17 degrees. The linearity row needs a tail current of several times the 5 uA of signal current at ss, which the supply row at ff does not leave while the reference spreads 2.3 times between those corners.
+The design keeps an inversion coefficient of 0.7 with lead capacitors of 1.7 um. Splitting the output current at the pair's drains in the extracted netlist shows where the spread of 0.22 degrees between ss and ff comes from. The cascode nodes lag by 0.20, 0.18 and 0.16 degrees at ss, tt and ff, nearly the same everywhere. The pair's own part, the lead of the capacitance on its sources, is 0.19 degrees larger at ff than at ss. That lead grows with the square of the range device's resistance at the tuned point, 8.1 kOhm at ss and 11.3 kOhm at ff, and the resistance follows gm1, which in weak inversion is the tail current over the thermal voltage and so halves between cold ff and hot ss. A reference whose current rises with temperature would hold gm1, and the weak-inversion candidates that do so measured 9% of current mismatch, three times the bias_mismatch row.
+
+Change of gm over 100 mV peak, on the extracted cell:
+
+| Attempt | tt | ss | ff |
+|---|---|---|---|
+| Folded cascode, four sizings of the first design (best) | 11.6 | 33.5 | 3.03 |
+| Telescopic cascode, pair at an inversion coefficient of 0.35 | 7.49 | 9.25 | 4.42 |
+| Pair at an inversion coefficient of 0.7 (kept) | 8.35 | 9.95 | 5.63 |
+| Pair at an inversion coefficient of 1.0 | 9.19 | 10.58 | 6.76 |
+
+At 100 mV and 50 uS the signal current is 5 uA, a third of each side's tail current, and the pair's compression is cancelled by the range device's expansion only near one resistance. A schematic run with ideal biases and 37 uA in the cell at every corner reached 1.2 to 3%. With the reference's spread of 1.12 from tt to ff, 37 uA at tt would put the cell above the 40 uA row at ff.
