@@ -2,7 +2,7 @@
 PYTHON ?= python3
 DESIGN ?= designs/lpf5.toml
 
-.PHONY: all install build synth size layout layout-rules element-table test pytest signoff clean
+.PHONY: all install build synth size netlist layout layout-rules element-table test pytest signoff clean
 
 all: install build
 
@@ -10,13 +10,16 @@ all: install build
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: synth size layout
+build: synth size netlist layout
 
 synth:
 	$(PYTHON) -m rotaxa synth $(DESIGN)
 
 size:
 	$(PYTHON) -m rotaxa size $(DESIGN)
+
+netlist:
+	$(PYTHON) -m rotaxa netlist $(DESIGN)
 
 layout:
 	$(PYTHON) -m rotaxa layout $(DESIGN)

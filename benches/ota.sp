@@ -1,5 +1,5 @@
 * gm_ota characterisation at the vtune that gives gm_target
-xbias vtune vc1 vc2 vcm vbnc vbpc vdd 0 gm_bias
+xbias vtune vtune vc1 vc2 vc2g vcm vbnc vbpc vdd 0 gm_bias
 vdd vdd 0 {vdd}
 vtune vtune 0 0.9
 * the target as a node voltage, read once in the control block

@@ -19,20 +19,20 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - A non-dominant pole of 100 MHz per cell gives 4.7 dB of ripple after retuning, 300 MHz gives 2.0 dB and 1 GHz gives 1.3 dB.
      - high
      - Net phase error of gm at most 0.1 degree at 2.5 MHz at every corner, counting the lead of finite output resistance, with phase-lead compensation.
-     - ``test_one_pole_per_cell_after_retuning`` puts one pole in every ideal cell, retunes the -3 dB point in four fixed steps and reads 4.71, 2.02 and 1.29 dB. The ota bench prints the net phase error of gm at 2.5 MHz at every corner on the extracted cell (row gm_phase_error): 0.012, 0.117 and 0.104 degrees at tt, ss and ff for the telescopic cell, after 0.158, 0.893 and 0.432 for the folded one. The extracted ac bench at ss comes with the filter benches.
-     - Covered now on the ideal netlist and at cell level. The row is not met and is pending; the filter part is not built yet.
+     - ``test_one_pole_per_cell_after_retuning`` puts one pole in every ideal cell, retunes the -3 dB point in four fixed steps and reads 4.71, 2.02 and 1.29 dB. The ota bench prints the net phase error of gm at 2.5 MHz at every corner on the extracted cell (row gm_phase_error): 0.012, 0.117 and 0.104 degrees at tt, ss and ff for the telescopic cell, after 0.158, 0.893 and 0.432 for the folded one. On the schematic filter with the extracted cells the ac bench reads 1.067 dB of ripple at ss.
+     - Covered now on the ideal netlist, at cell level and on the schematic filter. The cell row is not met and is pending; the filter's ripple row is met on the schematic.
    * - 2
      - Halving C4 is tuned away when the bench retunes the filter's own -3 dB point (39.6 dB on the ideal ladder).
      - high
      - The benches tune through a replica integrator that shares the filter's bias, and the edge sits 3% high.
-     - ``test_halved_c4_retuned_on_its_own_cutoff`` reads 39.62 dB. ``test_halved_c4_tuned_through_the_replica`` reads 33.89 dB with the edge at 2.5 MHz and 31.23 dB with the edge at 2.575 MHz. The fault entry on the extracted filter comes with the filter benches.
-     - Covered now on the ideal netlist. The fault entry is pending.
+     - ``test_halved_c4_retuned_on_its_own_cutoff`` reads 39.62 dB. ``test_halved_c4_tuned_through_the_replica`` reads 33.89 dB with the edge at 2.5 MHz and 31.23 dB with the edge at 2.575 MHz. On the filter, the fault halved_lowest_zero_capacitor halves 2 C4 in the netlist writer, and the ac bench, tuned through the replica, reads 30.48 to 31.64 dB over tt, ss and ff and fails the attenuation row (``signoff run signoff/lpf5.toml``).
+     - Covered now on the ideal netlist and on the schematic filter with the extracted cells. Not covered: the filter's layout, which is not built yet.
    * - 3
      - With gm tuned by current alone, the ss corner with high capacitance needs 1.7 times the tt current, which breaks the 1.0 mA row.
      - high
      - Bias current clamped, range carried by the triode device at constant current, 40 uA per cell with CMFB.
-     - The tail current is clamped between a floor and a ceiling a quarter above it, and the range device carries the rest of the range. The ota bench's cell current row (gm_cell_current) reads 33.2, 32.0 and 37.1 uA at tt, ss and ff for vtune from 0 V to 1.8 V. idd_ma of the ac bench comes with the filter benches.
-     - Covered now at cell level and met. The filter part is not built yet.
+     - The tail current is clamped between a floor and a ceiling a quarter above it, and the range device carries the rest of the range. The ota bench's cell current row (gm_cell_current) reads 33.2, 32.0 and 37.1 uA at tt, ss and ff for vtune from 0 V to 1.8 V. The ac bench's idd_ma reads 0.342, 0.358 and 0.371 mA at tt, ss and ff on the schematic filter.
+     - Covered now at cell level and on the schematic filter, and met.
    * - 4
      - The 320 mV linear range needs about 115 uA per cell, and the common-mode window at ss, 1.62 V, is closed by 62 mV.
      - high
@@ -43,14 +43,14 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - The bisection window crosses dead and collapsed regions, so a search can fail or find a wrong root, and a start-up compared with a railed DC solution passes.
      - high
      - Tuning monotonic and in mode over -0.3 V to 2.1 V, every search step checks the operating mode, hold = 0 where a sample cannot tune, start-up judged against absolute levels.
-     - The vtune sweep from -0.3 V to 2.1 V in 50 mV steps at tt, ss, ff, ss at -40 C and ff at 125 C with 1.62 V is monotonic and in mode everywhere. The ota bench checks the output common mode at every step of its 14-step bisection and prints no figure when the search leaves the mode or does not bracket its target; ``tests/test_ota_bench.py`` runs the bench on stand-in cells with a planted dip, an unreachable target and a common mode that leaves its window. The mc bench's hold = 0 and the start-up bench come with the filter benches.
-     - Covered now at cell level. The filter part is not built yet.
+     - The vtune sweep from -0.3 V to 2.1 V in 50 mV steps at tt, ss, ff, ss at -40 C and ff at 125 C with 1.62 V is monotonic and in mode everywhere. The ota bench checks the output common mode at every step of its 14-step bisection and prints no figure when the search leaves the mode or does not bracket its target; ``tests/test_ota_bench.py`` runs the bench on stand-in cells with a planted dip, an unreachable target and a common mode that leaves its window. On the filter, the ac and mc benches bisect vtune over -0.3 V to 2.1 V in 14 steps on the replica and check the common modes at every step and the replica's offset and the filter's DC gain where the replica reads within a factor of two of its target; the tune bench checks the filter at every step. The mc bench prints hold = 0 where a sample cannot tune. ``tests/test_filter_benches.py`` runs the three decks on a stand-in filter with an unreachable target, common modes just past their window, a DC gain just past 1 dB and a gm jump that sends the search wrong.
+     - Covered now at cell level and on the schematic filter. Not covered: the start-up bench, which is not built yet (todo row startup).
    * - 6
      - The ripple sweep misses f_pass, so a lossy filter with a true ripple of 1.53 dB reads 1.2 to 1.3 dB and passes.
      - medium
      - f_pass itself is in every passband sweep, and the ripple measurement refuses a sweep without it.
-     - ``test_ripple_needs_the_edge_in_the_sweep`` and ``test_ripple_counts_the_edge_point`` on the measurement code. ``test_lossy_ladder_fails_a_ripple_limit_of_one_and_a_half_db`` reads 1.530 dB on an ideal ladder with lossy cells and fails the 1.5 dB limit.
-     - Covered now on the ideal netlist. The ac bench comes with the filter benches.
+     - ``test_ripple_needs_the_edge_in_the_sweep`` and ``test_ripple_counts_the_edge_point`` on the measurement code. ``test_lossy_ladder_fails_a_ripple_limit_of_one_and_a_half_db`` reads 1.530 dB on an ideal ladder with lossy cells and fails the 1.5 dB limit. The ac bench's passband sweep ends on f_pass (2,501 linear points from 1 Hz), and ``tests/test_filter_benches.py`` reads a lossy stand-in filter through it at the ripple the model gives for it.
+     - Covered now on the ideal netlist and in the ac bench.
    * - 7
      - The common-mode loops are never checked on the extracted filter, and AC benches report figures even for a filter that oscillates or has latched.
      - medium
@@ -67,20 +67,32 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - The replica integrator has no DC feedback, so with a DC gain of 500 an input offset of 2 mV asks for 1 V of differential output. The outputs rail and the unity-gain frequency no longer measures gm/C, and only the mismatch row shows it.
      - high
      - The replica bench closes slow DC feedback from each replica output to the opposite input (1 GOhm) and AC-couples the test signal (1 nF). Every search step checks the replica's output offset and common mode.
-     - ``tests/cases/replica_offset.sp`` on an ideal replica cell: 1.000 V of differential output open loop, 2.0 mV with the feedback, and the same unity-gain frequency within 0.01%. The transistor-level replica bench comes with the filter benches.
-     - The case holds for the plan. The rule is written into the filter's description and the bench is pending.
+     - ``tests/cases/replica_offset.sp`` on an ideal replica cell: 1.000 V of differential output open loop, 2.0 mV with the feedback, and the same unity-gain frequency within 0.01%. The ac and mc benches close the feedback about vcm (1 GOhm, 1 nF) around the transistor-level replica and check its offset (100 mV) and common mode (50 mV) at every step near its target; ``tests/test_filter_benches.py`` plants offsets of 95 mV and 105 mV in the stand-in replica and checks that its inputs sit at vcm.
+     - Covered now in the ac and mc benches on the schematic filter.
    * - 10
      - The MOS-only reference (a beta multiplier whose resistor is a triode NMOS gated by vdd) delivers 2.3 times more current at ff than at ss, while gm per current is lower at ss. In the first sizing, which held the cell to 40 uA at every corner, the extracted cell reached only 49.9 uS at ss with vtune at 2.1 V, so the ota bench could not tune it to 50 uS there.
      - high
      - A reference whose triode resistor is gated by a diode on the reference current instead of vdd, with its mirrors in strong inversion for mismatch. The unit current is set so that the cell at the ceiling of its tail current draws 95% of the 40 uA row at the corner where the reference is highest, and the size step corrects the reference's scale by operating-point runs, because the device table's equations miss its current.
      - The sizing notes, the ota bench's rows gm_cell_current and gm_linearity, and ``python3 -m rotaxa reference-study designs/lpf5.toml doc/reference_study.md``.
      - Fixed: gm_bias's reference is now a weak-inversion multiplier whose resistor is gated by a diode of its own length on the reference current. It spreads 1.23 over the corners and crossings (1.17 over tt, ss and ff), and the cell current row is met (37.1 uA at ff). ``python3 -m rotaxa reference-study designs/lpf5.toml doc/reference_study.md`` reports the spread.
+   * - 11
+     - Loading the kit's models dominates a whole-filter run (review round two: one gm_ota with gm_bias loads in 15.6 s, twelve in 121.9 s), so about 45 whole-filter runs per sign-off would take over an hour on 2 cores.
+     - high
+     - Time one whole-filter run first; bisect on the replica inside the same run as the filter's sweeps; one run per corner and per mismatch sample; a short fixed-vtune deck for cell mismatch.
+     - One ac run alone at tt took about 98 s, of which about 28 s loading the models. In ``signoff run signoff/lpf5.toml`` (8 cores) the filter benches took ac 3 runs, 370 s of run time in all, tune 6 runs 600 s, mc 30 runs 3,348 s; the whole run 14 min 26 s. The .ci/run time on 2 cores is not in this table.
+     - Covered by the run times on 8 cores.
    * - 12
      - A gm mismatch row that re-bisects vtune in every sample cannot fail: the ota bench on stand-in cells scaled by 0.95, 1.00 and 1.05 reads 50.0020, 50.0030 and 49.9974 uS.
      - high
      - Two gm_ota on one gm_bias at one fixed vtune, the tuned point at tt, in each sample; the row gm_mismatch holds the spread of their gm ratio (at most 0.0141, 1% per cell). Both cells' outputs are held at vcm by voltage sources, because floating outputs integrate each cell's offset current and measure the PMOS sources' mismatch instead of gm's.
-     - ``tests/test_mismatch_bench.py`` runs the mismatch deck on stand-in cells: a planted 2% gm difference reads 1.02 (and 0.98 the other way), and a cell far off its gm prints no ratio. On the extracted cells the row reads 0.0129 and bias_mismatch 0.0270 over 30 samples at tt (``signoff run signoff/lpf5.toml``).
+     - ``tests/test_mismatch_bench.py`` runs the mismatch deck on stand-in cells: a planted 2% gm difference reads 1.02 (and 0.98 the other way), and a cell far off its gm prints no ratio. On the extracted cells the row reads 0.0133 and bias_mismatch 0.0208 over 30 samples at tt (``signoff run signoff/lpf5.toml``, with gm_bias's second converter).
      - Covered now and met.
+   * - 13
+     - Halving 2C4 in the synthesis output breaks the build (its own ideal run fails and exits 1) and retunes the replica target from 2.6521 to 2.5009 MHz, which hides the damage.
+     - high
+     - The fault patches the transistor-level netlist writer after the synthesis' checks, so the replica target stays the clean one.
+     - The fault halved_lowest_zero_capacitor patches rotaxa/filter_netlist.py and rebuilds only the netlist; the ac bench reads 30.48 to 31.64 dB and fails the attenuation row (``signoff run signoff/lpf5.toml``).
+     - Covered now and caught.
    * - 14
      - The saturation reader left out the range device only because its gate net was named vtune. With the gate on a vc2 net from gm_bias, the triode device counts as a saturated one and the met row gm_saturation_margin would fail.
      - medium

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, element_table, layout, layout_rules, sizing, study, synth, tuning
+from . import cells, element_table, filter_netlist, layout, layout_rules, sizing, study, synth, tuning
 from .kits import characterise as kit_data
 from .prototype import elliptic_prototype, synthesise_ladder
 from .figures import MeasurementError
@@ -100,6 +100,15 @@ def _tuning_figures(design_path, result, netlists, build):
     (Path(build) / "size" / "tuning.json").write_text(json.dumps(figures, indent=2) + "\n")
 
 
+def _netlist(arguments):
+    """The filter's transistor-level netlist from the synthesis output"""
+    design = load_design(arguments.design)
+    synthesis = Path(arguments.build) / "synth" / design.name / "synth.json"
+    path = filter_netlist.write(synthesis, Path(arguments.build) / "netlist", arguments.design)
+    print(f"wrote {path}")
+    return 0
+
+
 def _layout(arguments):
     _, _, result = _sized(arguments.design, arguments.build)
     for cell in (result.ota, result.bias):
@@ -160,6 +169,7 @@ def _element_table(arguments):
 COMMANDS = [
     ("synth", "synthesise the ladder and run the ideal AC sweep", _synth, False, True),
     ("size", "size gm_ota and gm_bias and check their operating point", _size, False, True),
+    ("netlist", "write the filter's transistor-level netlist from the synthesis", _netlist, False, True),
     ("layout", "lay out gm_ota and gm_bias with Magic", _layout, False, True),
     ("layout-rules", "check guard rings and common-centroid pairs", _layout_rules, False, True),
     ("sweep", "sweep vtune over the corners and crossings, outside CI", _sweep, True, True),
@@ -186,7 +196,7 @@ def main(argv=None):
         print(f"rotaxa: error: {error}", file=sys.stderr)
         return 2
     except (SimulationError, MeasurementError, layout.LayoutError, layout_rules.RuleError,
-            kit_data.KitError, tuning.TuningError) as error:
+            kit_data.KitError, tuning.TuningError, filter_netlist.NetlistError) as error:
         print(f"rotaxa: failed: {error}", file=sys.stderr)
         return 1
 

@@ -1,6 +1,6 @@
 """MIM unit choice and capacitor rounding"""
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .ladder import GmC
 
@@ -17,6 +17,10 @@ class CapacitorSet:
     node_units: dict
     bridge_units: dict
     replica_units: int
+    # the cells' own differential capacitance at each node and at the replica's output, which the MIM units do
+    # not include and which every figure of the set counts
+    cell_node_farad: dict = field(default_factory=dict)
+    replica_cell_farad: float = 0.0
 
     @property
     def units(self):
@@ -28,14 +32,20 @@ class CapacitorSet:
         return self.units * self.pitch_um**2
 
     def circuit(self, gm):
-        """Differential ladder capacitances of the rounded set"""
-        node = {k: n * self.unit_farad for k, n in self.node_units.items()}
+        """Differential ladder capacitances of the rounded set with the cells' own capacitance"""
+        node = {k: n * self.unit_farad + self.cell_node_farad.get(k, 0.0) for k, n in self.node_units.items()}
         bridge = {k: n * self.unit_farad / 2 for k, n in self.bridge_units.items()}
         return GmC(node, bridge, gm)
 
     @property
     def replica_farad(self):
+        """The replica's MIM capacitance"""
         return self.replica_units * self.unit_farad
+
+    @property
+    def replica_total_farad(self):
+        """What the replica integrates on: its MIM capacitance and its own cell's output capacitance"""
+        return self.replica_farad + self.replica_cell_farad
 
 
 def unit_farad(mim, side_um):
@@ -46,15 +56,21 @@ def _even(value):
     return 2 * max(1, round(value / 2))
 
 
-def quantise(ideal, replica_farad, mim, side_um):
-    """Whole units; floating capacitors in two equal halves, bridging ones per half"""
+def quantise(ideal, replica_farad, mim, side_um, cells=None, replica_cell=0.0):
+    """Whole units; floating capacitors in two equal halves, bridging ones per half
+
+    ideal and replica_farad are the capacitances that each node must have in all; cells (differential farads at
+    each node) and replica_cell are what the transconductors already put there, so the units round the rest.
+    """
     if side_um < mim.min_side_um:
         raise CapacitorError(f"a {side_um} um unit is below the {mim.min_side_um} um minimum")
+    cells = {k: cells.get(k, 0.0) for k in ideal.node} if cells else {k: 0.0 for k in ideal.node}
     unit = unit_farad(mim, side_um)
-    node_units = {k: _even(c / unit) for k, c in ideal.node.items()}
+    node_units = {k: _even((c - cells[k]) / unit) for k, c in ideal.node.items()}
     bridge_units = {k: max(1, round(2 * c / unit)) for k, c in ideal.bridge.items()}
-    replica_units = _even(replica_farad / unit)
-    return CapacitorSet(side_um, unit, side_um + mim.gap_um, node_units, bridge_units, replica_units)
+    replica_units = _even((replica_farad - replica_cell) / unit)
+    return CapacitorSet(side_um, unit, side_um + mim.gap_um, node_units, bridge_units, replica_units,
+                        cells, replica_cell)
 
 
 def candidate_sides(mim, ideal):
@@ -69,12 +85,12 @@ def candidate_sides(mim, ideal):
     return [round(mim.min_side_um + i * mim.grid_um, 6) for i in range(steps + 1)]
 
 
-def choose_unit(ideal, replica_farad, mim, accept, explain=None):
+def choose_unit(ideal, replica_farad, mim, accept, explain=None, cells=None, replica_cell=0.0):
     """Least-area rounded set that accept() passes, trying the smallest areas first
 
     explain(sets), where given, says why every set failed.
     """
-    sets = [quantise(ideal, replica_farad, mim, side) for side in candidate_sides(mim, ideal)]
+    sets = [quantise(ideal, replica_farad, mim, side, cells, replica_cell) for side in candidate_sides(mim, ideal)]
     sets.sort(key=lambda c: (c.area_um2, -c.side_um))
     tried = 0
     for capacitors in sets:

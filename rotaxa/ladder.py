@@ -21,6 +21,16 @@ def signal_flow(order):
     return flow
 
 
+def cell_node_capacitance(order, c_in, c_out):
+    """Differential capacitance that the transconductors put on each ladder node"""
+    cells = {k: 0.0 for k in range(1, order + 1)}
+    for inp, _, out, _ in signal_flow(order).values():
+        if inp != "in":
+            cells[inp] += c_in
+        cells[out] += c_out
+    return cells
+
+
 @dataclass
 class GmC:
     """Differential capacitances (F) and cell figures of one ladder"""

@@ -23,6 +23,12 @@ FLOOR_FINGERS = 2
 LIMIT_FINGERS = 3
 BOOST_SHARE = 1 / 12
 CONVERTER_FINGERS = 8
+# G_in's range control: the stage that makes vc2g from the gain converter's current is this many times the vc2
+# stage, every device in parallel fingers at the same current density, so that vc2g equals vc2 when vgain equals
+# vtune. Its mismatch, which no replica corrects, falls by the square root of the scale; four times took G_in's gm
+# spread from 5% to 3.3% for 8,600 um2 more of gm_bias (doc/gm_cells.md), which the passband gain, a stretch row,
+# does not repay, so the stage stays single.
+GAIN_STAGE_SCALE = 1
 PAIR_RATIO = 16
 RESERVE = 0.95
 VC2_HEADROOM = 0.15
@@ -61,7 +67,7 @@ REPLICA_SOURCE_RATIO = 7.0
 START_UP = {"s1": (MIN_WIDTH, 1.0), "s2": (MIN_WIDTH, 16.0), "s3": (2.0, 0.5)}
 
 OTA_PORTS = ("inp", "inn", "outp", "outn", "vc1", "vc2", "vcm", "vbnc", "vbpc", "vdd", "vss")
-BIAS_PORTS = ("vtune", "vc1", "vc2", "vcm", "vbnc", "vbpc", "vdd", "vss")
+BIAS_PORTS = ("vtune", "vgain", "vc1", "vc2", "vc2g", "vcm", "vbnc", "vbpc", "vdd", "vss")
 
 
 @dataclass
@@ -413,6 +419,17 @@ def size(table, targets, reference_scale=None, reference_currents=None, referenc
         _like(converter_p, "pcs", CONVERTER_FINGERS, "cs", "cd", "vdd", "vdd"),
         _like(unit_n, "ncs", 1, "cs", "cs", "vss", "vss"),
         _like(unit_n, "ncs2", 1, "srep", "cs", "vss", "vss"),
+        _like(converter_p, "pcg", CONVERTER_FINGERS, "cdg", "cdg", "vdd", "vdd"),
+        Device("mvg", "nfet_01v8", RAMP_WIDTH, LENGTHS["ramp"], 1, "cdg", "vgain", "zg", "vss", "sat"),
+        _like(reference_n, "nlimg", LIMIT_FINGERS, "zg", "nb", "vss", "vss", "ramp"),
+        _like(converter_p, "pcdg", CONVERTER_FINGERS * GAIN_STAGE_SCALE, "vc2g", "cdg", "vdd", "vdd"),
+        Device("mdg", "nfet_01v8", RANGE_DIODE_WIDTH, LENGTHS["range_diode"], GAIN_STAGE_SCALE, "vc2g", "vc2g",
+               "srepg", "vss", "sat"),
+        _like(pair, "m1rg", GAIN_STAGE_SCALE, "vdd", "vcm", "srepg", "vss"),
+        _like(unit_n, "n3rg", replica_fingers * GAIN_STAGE_SCALE, "srepg", "vc1", "vss", "vss"),
+        _like(converter_p, "pcsg", CONVERTER_FINGERS * GAIN_STAGE_SCALE, "csg", "cdg", "vdd", "vdd"),
+        _like(unit_n, "ncsg", GAIN_STAGE_SCALE, "csg", "csg", "vss", "vss"),
+        _like(unit_n, "ncs2g", GAIN_STAGE_SCALE, "srepg", "csg", "vss", "vss"),
         _like(unit_n, "nm", 1, "vc1m", "vc1", "vss", "vss"),
         _like(unit_p, "pm", 1, "vc1m", "vc1m", "vdd", "vdd"),
         _like(reference_p, "pv", replica_fingers * FLOOR_FINGERS, "vcm", "pb", "vdd", "vdd"),

@@ -36,6 +36,11 @@ class Design:
     tolerance_ripple_db: float
     tolerance_attenuation_db: float
     mim: Mim
+    # one cell's own differential capacitance at its input and output, and the run that measured it; zero for a
+    # design whose cells have not been measured
+    cell_input_f: float = 0.0
+    cell_output_f: float = 0.0
+    cells_measured_by: str = ""
 
     @property
     def stopband_hz(self):
@@ -141,6 +146,18 @@ def load_design(path):
         tolerance_attenuation_db=_number(tolerance, "attenuation_db", f"{where} [tolerance]"),
         mim=mim,
     )
+
+    if "cells" in document:
+        cells = _table(document, "cells", where)
+        design.cell_input_f = _number(cells, "input_capacitance_f", f"{where} [cells]")
+        design.cell_output_f = _number(cells, "output_capacitance_f", f"{where} [cells]")
+        if not isinstance(cells.get("measured_by"), str) or not cells["measured_by"].strip():
+            raise SpecError(f"{where} [cells]: 'measured_by' must name the run that measured the capacitances")
+        design.cells_measured_by = cells["measured_by"]
+        for key in ("cell_input_f", "cell_output_f"):
+            if not 0 <= getattr(design, key) < 1e-12:
+                raise SpecError(f"{where} [cells]: a cell's capacitance must lie from 0 to 1 pF, not "
+                                f"{getattr(design, key):g} F")
 
     # check ranges before any work is done
     check_order(design.order, where)

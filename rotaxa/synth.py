@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from . import element_table, figures, netlist, ngspice
 from .capacitors import CapacitorError, choose_unit
-from .ladder import from_ladder, response
+from .ladder import cell_node_capacitance, from_ladder, response
 from .prototype import SynthesisError, elliptic_prototype, ladder_elements, synthesise_ladder
 from .spec import SpecError, ordinal
 
@@ -171,6 +171,16 @@ def synthesise(design, log=print):
     # replica integrator: unity gain at the design edge
     replica_farad = 1 / (2 * math.pi * design_edge * design.resistance_ohm)
 
+    # the cells' own capacitance, which the MIM units need not supply
+    cells = cell_node_capacitance(design.order, design.cell_input_f, design.cell_output_f)
+    for k, farad in cells.items():
+        if farad >= ideal.node[k]:
+            raise SpecError(f"the cells put {farad * 1e15:.1f} fF on node {k}, at least its whole "
+                            f"{ideal.node[k] * 1e15:.1f} fF, so no capacitor is left to build there")
+    if design.cell_output_f >= replica_farad:
+        raise SpecError(f"the replica cell's output capacitance, {design.cell_output_f * 1e15:.1f} fF, is at least "
+                        f"the replica's whole {replica_farad * 1e15:.1f} fF")
+
     failures = {}
 
     def misses(capacitors):
@@ -188,14 +198,15 @@ def synthesise(design, log=print):
         return f"the {nearest.side_um:.2f} um unit, which misses fewest checks, has " + "; ".join(misses(nearest))
 
     try:
-        capacitors, tried = choose_unit(ideal, replica_farad, design.mim, lambda c: not misses(c), explain)
+        capacitors, tried = choose_unit(ideal, replica_farad, design.mim, lambda c: not misses(c), explain,
+                                        cells, design.cell_output_f)
     except CapacitorError as error:
         raise SpecError(str(error)) from None
     gm_tuned = design.gm_s * cutoff / model_cutoff(capacitors.circuit(design.gm_s))
     rounded = capacitors.circuit(gm_tuned)
     nominal = model_figures(rounded, design)
     worst = _worst_over_error(rounded, design, stop_early=False)
-    replica_unity = gm_tuned / (2 * math.pi * capacitors.replica_farad)
+    replica_unity = gm_tuned / (2 * math.pi * capacitors.replica_total_farad)
     comparison = element_table.compare(ladder) if element_table.describes(design) else None
     return Synthesis(design, prototype, ladder, design_edge, ideal, cutoff, capacitors, tried,
                      gm_tuned, replica_unity, nominal, worst[0], worst[1], comparison)
@@ -228,10 +239,15 @@ def report_capacitors(synthesis, log=print):
         f"attenuation {_side(synthesis.nominal['atten_db'], design.attenuation_db, 'min')}")
     log(f"transconductors tuned to gm = {synthesis.gm_tuned * 1e6:.3f} uS for a -3 dB frequency "
         f"of {synthesis.cutoff_hz / 1e6:.4f} MHz")
-    log("fully differential capacitor set:")
+    if design.cells_measured_by:
+        log(f"cells' own capacitance: {design.cell_input_f * 1e15:.2f} fF at the input and "
+            f"{design.cell_output_f * 1e15:.2f} fF at the output of each, measured by {design.cells_measured_by}")
+    else:
+        log("cells' own capacitance: not measured, so the MIM units carry every node")
+    log("fully differential capacitor set (MIM, then the cells' share, against the ideal total):")
     for row in capacitor_rows(synthesis):
         log(f"  {row['name']:<5} {row['kind']:<9} {row['between']:<24} {row['units']:>3} units "
-            f"{row['farad'] * 1e12:7.3f} pF  (ideal {row['ideal'] * 1e12:.3f} pF)")
+            f"{row['farad'] * 1e12:7.3f} pF + {row['cells'] * 1e15:5.1f} fF  (ideal {row['ideal'] * 1e12:.3f} pF)")
     log(f"  replica unity-gain target {synthesis.replica_unity_hz / 1e6:.4f} MHz")
 
 
@@ -243,16 +259,18 @@ def capacitor_rows(synthesis):
         units = capacitors.node_units[k]
         rows.append({"name": netlist.node_name(k), "kind": "floating",
                      "between": f"{netlist.net(k, 'p', order)}-{netlist.net(k, 'n', order)}", "units": units,
-                     "farad": units * capacitors.unit_farad, "ideal": ideal.node[k]})
+                     "farad": units * capacitors.unit_farad, "cells": capacitors.cell_node_farad.get(k, 0.0),
+                     "ideal": ideal.node[k]})
     for key in sorted(capacitors.bridge_units):
         units = capacitors.bridge_units[key]
         rows.append({"name": "2" + netlist.bridge_name(key), "kind": "bridging",
                      "between": f"{netlist.net(key[0], 'p', order)}-{netlist.net(key[1], 'p', order)}, "
                                 f"{netlist.net(key[0], 'n', order)}-{netlist.net(key[1], 'n', order)}",
-                     "units": units, "farad": units * capacitors.unit_farad,
+                     "units": units, "farad": units * capacitors.unit_farad, "cells": 0.0,
                      "ideal": 2 * ideal.bridge[key]})
     rows.append({"name": "C_rep", "kind": "floating", "between": "rep_outp-rep_outn",
                  "units": capacitors.replica_units, "farad": capacitors.replica_farad,
+                 "cells": capacitors.replica_cell_farad,
                  "ideal": 1 / (2 * math.pi * synthesis.design_edge_hz * synthesis.design.resistance_ohm)})
     return rows
 
@@ -293,7 +311,9 @@ def summary(synthesis):
                  "units": capacitors.units, "area_um2": capacitors.area_um2},
         "capacitors": capacitor_rows(synthesis),
         "replica": {"units": capacitors.replica_units, "farad": capacitors.replica_farad,
-                    "unity_gain_hz": synthesis.replica_unity_hz},
+                    "cell_farad": capacitors.replica_cell_farad, "unity_gain_hz": synthesis.replica_unity_hz},
+        "cells": {"input_capacitance_f": design.cell_input_f, "output_capacitance_f": design.cell_output_f,
+                  "measured_by": design.cells_measured_by or "not measured; the MIM units carry every node"},
         "model": {"nominal": synthesis.nominal, "worst_ripple_db": synthesis.worst_ripple_db,
                   "worst_atten_db": synthesis.worst_attenuation_db},
     }

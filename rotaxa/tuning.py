@@ -10,7 +10,7 @@ import numpy as np
 from . import figures
 from .cells import run_deck
 from .kits.characterise import CORNERS
-from .ladder import GmC, signal_flow
+from .ladder import GmC, cell_node_capacitance  # noqa: F401 (tests import it from here)
 from .synth import model_cutoff
 
 CAPACITOR_FILES = {
@@ -68,16 +68,6 @@ def mim_corners(kit, root=None):
 def unit_farad(side_um, area_farad, perimeter_farad):
     """Square MIM unit from its area and perimeter capacitance"""
     return area_farad * side_um**2 + perimeter_farad * 4 * side_um
-
-
-def cell_node_capacitance(order, c_in, c_out):
-    """Differential capacitance that the transconductors put on each ladder node"""
-    cells = {k: 0.0 for k in range(1, order + 1)}
-    for inp, _, out, _ in signal_flow(order).values():
-        if inp != "in":
-            cells[inp] += c_in
-        cells[out] += c_out
-    return cells
 
 
 def ladder_at(capacitors, gm, c_unit, cells):

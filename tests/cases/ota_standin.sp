@@ -37,9 +37,10 @@ mstandin vdd vss vss vss standin_n w=1u l=1u
 bdd vdd vss i = cell_current + cell_current_slope * v(vc2)
 .ends gm_ota
 
-.subckt gm_bias vtune vc1 vc2 vcm vbnc vbpc vdd vss
+.subckt gm_bias vtune vgain vc1 vc2 vc2g vcm vbnc vbpc vdd vss
 * vc2 follows vtune
 evc2 vc2 vss vtune vss 1
+evc2g vc2g vss vgain vss 1
 vvcm vcm vss 1.0
 rc1 vc1 vss 1meg
 rbnc vbnc vss 1meg

@@ -1,0 +1,116 @@
+"""The filter's transistor-level netlist, written from the synthesis output"""
+import json
+import re
+import subprocess
+import sys
+from collections import Counter
+
+import pytest
+
+from rotaxa import filter_netlist, synth
+from rotaxa.filter_netlist import NetlistError
+
+UNIT = "sky130_fd_pr__cap_mim_m3_1"
+
+
+@pytest.fixture(scope="module")
+def summary(design):
+    return synth.summary(synth.synthesise(design, log=lambda *_: None))
+
+
+def written(tmp_path, summary):
+    path = tmp_path / "synth.json"
+    path.write_text(json.dumps(summary, default=float))
+    return filter_netlist.write(path, tmp_path, "designs/lpf5.toml").read_text()
+
+
+def instances(text, model):
+    return [line.split() for line in text.splitlines() if line.startswith("x") and line.split()[-3 if model == UNIT
+            else -1] == model]
+
+
+def test_cells_and_ports(tmp_path, summary):
+    text = written(tmp_path, summary)
+    header = re.search(r"^\.subckt lpf5 (.*)$", text, re.MULTILINE).group(1).split()
+    assert header == list(filter_netlist.PORTS)
+    cells = {fields[0]: fields for fields in instances(text, "gm_ota")}
+    assert sorted(cells) == sorted(["xg_in", "xg_s", "xg_1a", "xg_1b", "xg_1c", "xg_1d", "xg_2a", "xg_2b", "xg_2c",
+                                    "xg_2d", "xg_l", "xg_rep"])
+    # G_in alone takes vgain's range control
+    assert [name for name, fields in cells.items() if fields[6] == "vc2g"] == ["xg_in"]
+    assert all(fields[6] == "vc2" for name, fields in cells.items() if name != "xg_in")
+    assert cells["xg_rep"][1:5] == ["rep_inp", "rep_inn", "rep_outp", "rep_outn"]
+    assert cells["xg_s"][1:5] == ["n1p", "n1n", "n1n", "n1p"]
+    assert len(instances(text, "gm_bias")) == 1
+    assert " m=" not in text
+
+
+def test_every_unit_is_an_instance(tmp_path, summary):
+    text = written(tmp_path, summary)
+    units = instances(text, UNIT)
+    assert len(units) == summary["unit"]["units"] == 144
+    side = f"{summary['unit']['side_um']:.2f}"
+    assert all(fields[-2:] == [f"w={side}", f"l={side}"] for fields in units)
+    pairs = Counter((fields[1], fields[2]) for fields in units)
+    for row in summary["capacitors"]:
+        if row["kind"] == "floating":
+            plus, minus = row["between"].split("-")
+            # two halves of opposite orientation
+            assert pairs[(plus, minus)] == pairs[(minus, plus)] == row["units"] // 2, row["name"]
+    # 2C4: 13 units a side, the larger half with its top plate on node 3, the same on both sides
+    assert pairs[("n3p", "outp")] == pairs[("n3n", "outn")] == 7
+    assert pairs[("outp", "n3p")] == pairs[("outn", "n3n")] == 6
+
+
+@pytest.mark.parametrize("zeros, expected", [([2.33, 1.56], (3, 5)), ([1.56, 2.33], (1, 3))])
+def test_lowest_zero_bridge_in_either_order(zeros, expected):
+    assert filter_netlist.lowest_zero_bridge(5, zeros) == expected
+
+
+def test_the_lowest_zero_is_named_in_the_netlist(tmp_path, summary):
+    text = written(tmp_path, summary)
+    assert "* 2C4: 13 units, n3p-outp and n3n-outn, each half, across the inductor of the lowest transmission zero" \
+        in text
+
+
+def damaged(summary, change):
+    copy = json.loads(json.dumps(summary, default=float))
+    change(copy)
+    return copy
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda s: s["capacitors"].pop(0), "no capacitor C1"),
+    (lambda s: s["capacitors"][1].update(units=11), "do not split into two halves"),
+    (lambda s: s["capacitors"][5].update(units=0), "positive whole number"),
+    (lambda s: s["capacitors"][5].update(units=5.0), "positive whole number"),
+    (lambda s: s["capacitors"].append({"name": "C7", "units": 2}), "belong to no node"),
+    (lambda s: s["unit"].pop("side_um"), "no 'side_um'"),
+    (lambda s: s["ladder"].update(zeros=[1.5]), "transmission zeros"),
+    (lambda s: s["prototype"].update(order=4), "must be odd"),
+    (lambda s: s.update(design="lpf 5"), "plain identifier"),
+])
+def test_garbled_synthesis_output_fails(tmp_path, summary, change, says):
+    with pytest.raises(NetlistError) as error:
+        written(tmp_path, damaged(summary, change))
+    print(error.value)
+    assert says in str(error.value)
+
+
+@pytest.mark.parametrize("content, says", [(None, "cannot be read"), ("{not json", "not valid JSON")])
+def test_missing_or_unreadable_synthesis_fails(tmp_path, content, says):
+    path = tmp_path / "synth.json"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(NetlistError) as error:
+        filter_netlist.write(path, tmp_path, "designs/lpf5.toml")
+    assert says in str(error.value)
+    assert not (tmp_path / "lpf5.spice").exists()
+
+
+def test_command_fails_without_a_synthesis(root, tmp_path):
+    result = subprocess.run([sys.executable, "-m", "rotaxa", "netlist", "designs/lpf5.toml", "--build",
+                             str(tmp_path)], cwd=root, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "run python3 -m rotaxa synth first" in result.stderr

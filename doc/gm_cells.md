@@ -31,13 +31,15 @@ vtune drives the tuning converter, a long NMOS whose current rises with vtune an
 
 - vc1, the tail bias, is a diode fed by a floor of one reference current plus a twelfth of the converter current, so the tail current is clamped between a floor and a ceiling a quarter above it.
 - vc2 is the gate of a diode-connected replica of the range device that carries the converter current on a replica of the pair's source. The range device's overdrive then follows the converter current and not its own threshold, which keeps the tuning law gentle at the tuned point.
+- vc2g, the range control of the filter's input transconductor G_in, comes from a second converter driven by vgain, built like the first, so that vc2g equals vc2 when vgain equals vtune. Its mismatch is not corrected by the replica tuning, so it sets G_in's gm against the other cells' and with it the passband gain: 16 mismatch samples of the extracted cells at tt and vtune 0.72 V spread the gm ratio of a cell on vc2g to a cell on vc2 by 5% (one sigma), of which about 1.8% is the two cells' own mismatch. An output stage four times as large (every device of the mirror, the range-device replica and the pair-source replica in parallel fingers at the same current density) took the spread to 3.3% over 24 samples of the schematic cells, for 7,080 um^2 more of gm_bias (14,066 um^2 against 6,987 um^2 with the single stage, both from `signoff run signoff/lpf5.toml`). The passband gain is a stretch row, so the single stage was kept (GAIN_STAGE_SCALE in rotaxa/sizing.py). These were runs outside CI of two gm_ota on one gm_bias with the kit's mismatch models, seeds 1 to 16 and 1 to 24.
 
 vcm comes from a replica input finger over a triode device gated like the reference's resistor, both on the floor current, so vcm does not move with vtune and follows the pair's gate-source voltage. vbnc is a cascode replica over a wide diode over a replica of the pair's source, and vbpc a PMOS cascode diode over a narrow triode source in the wide-swing arrangement.
 
 | Port | Direction | Description |
 |---|---|---|
 | vtune | input | cutoff control; gm rises monotonically with it from -0.3 V to 2.1 V |
-| vc1, vc2, vbnc, vbpc | output | biases of gm_ota |
+| vgain | input | control of G_in's range device through vc2g; vc2g equals vc2 when vgain equals vtune |
+| vc1, vc2, vc2g, vbnc, vbpc | output | biases of gm_ota; vc2g drives G_in's range device in place of vc2 |
 | vcm | output | common-mode level, about 0.9 V |
 | vdd, vss | supply | vss also taps the substrate |
 
@@ -47,11 +49,11 @@ The unit current is set so that the cell, at the ceiling of its tail current, dr
 
 The size step then compares an ngspice operating point with the equations' prediction at tt, ss and ff, at vtune 0 V and at the tuned vtune (build/size/operating_point_CORNER_POINT.md). At 0 V the converter is off and every current follows from the reference, so gm is held to the equations within 10% at tt. At the tuned vtune only the regions are checked, because the converter's current there rests on the ramp device's model.
 
-The size step also computes the limits of the rows gm_tune_floor and gm_tune_ceiling. It measures the cell's own differential input and output capacitance at tt (10.2 fF and 6.9 fF), adds them to each ladder node of the synthesis, takes the MIM unit's value at each capacitor corner from the kit's area and perimeter capacitance, and finds the gm that puts the filter's -3 dB point at 2.0 MHz at ff with the capacitors at cap low (33.72 uS) and at 3.0 MHz at ss with the capacitors at cap high (66.50 uS). A test holds the numbers in signoff/lpf5.toml to these.
+The size step also computes the limits of the rows gm_tune_floor and gm_tune_ceiling. It measures the cell's own differential input and output capacitance at tt (10.2 fF and 6.9 fF), adds them to each ladder node of the synthesis, takes the MIM unit's value at each capacitor corner from the kit's area and perimeter capacitance, and finds the gm that puts the filter's -3 dB point at 2.0 MHz at ff with the capacitors at cap low and at 3.0 MHz at ss with the capacitors at cap high. Since the synthesis subtracts the cells' capacitance from each node's MIM capacitors (the filter description), these are 33.54 uS and 66.15 uS; they were 33.72 uS and 66.50 uS before. gm_tune_floor holds the new 33.54 uS, and gm_tune_ceiling keeps 66.50 uS, which is the stricter of the two. A test holds the numbers in signoff/lpf5.toml to these or stricter.
 
 ## Layout
 
-Both cells are drawn by Magic's device generators in rows, n-channel rows first, with the p-channel rows in one n-well. A p+ guard ring tied to vss surrounds each cell and an n+ ring tied to vdd surrounds the n-well. The input pair of gm_ota is common-centroid (ABBA) with a shorted dummy at each end, and every port is labelled on metal. The layout-rule script checks the rings and the pair order on the drawn cells. gm_ota takes 1,892 um^2 and gm_bias 5,446 um^2, most of it the reference's long devices.
+Both cells are drawn by Magic's device generators in rows, n-channel rows first, with the p-channel rows in one n-well. A p+ guard ring tied to vss surrounds each cell and an n+ ring tied to vdd surrounds the n-well. The input pair of gm_ota is common-centroid (ABBA) with a shorted dummy at each end, and every port is labelled on metal. The layout-rule script checks the rings and the pair order on the drawn cells. gm_ota takes 1,892 um^2 and gm_bias 6,987 um^2 (`signoff run signoff/lpf5.toml`), most of it the reference's long devices; gm_bias took 5,446 um^2 before its second converter for vgain.
 
 ## Figures
 
@@ -60,7 +62,7 @@ Measured by the ota and mismatch benches on the extracted cells in `signoff run 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
 | vtune for 50 uS (V) | 0.713 | 0.801 | 0.685 | 0 to 1.8 at tt (ota_gm) |
-| gm at vtune 0 V (uS) | 1.48 | 1.09 | 2.05 | at most 33.72 (gm_tune_floor) |
+| gm at vtune 0 V (uS) | 1.48 | 1.09 | 2.05 | at most 33.54 (gm_tune_floor) |
 | gm at vtune 1.8 V (uS) | 93.9 | 74.8 | 119.0 | at least 66.50 (gm_tune_ceiling) |
 | Net phase error of gm at 2.5 MHz (deg) | 0.012 | 0.117 | 0.104 | at most 0.1 |
 | Differential output resistance (MOhm) | 40.5 | 38.3 | 37.1 | at least 10 |
@@ -68,8 +70,8 @@ Measured by the ota and mismatch benches on the extracted cells in `signoff run 
 | Change of gm over 100 mV peak (%) | 8.35 | 9.95 | 5.63 | at most 2 |
 | gm monotonic over -0.3 to 2.1 V, in mode | yes | yes | yes | yes |
 | Least saturation margin with the swing (mV) | 42.6 | 62.9 | 33.2 | at least 50 at ss |
-| Spread of the gm ratio of two cells, 30 samples | 1.29% | | | at most 1.41% at tt (gm_mismatch) |
-| Spread of the bias unit current, 30 samples | 2.70% | | | at most 3.3% at tt (bias_mismatch) |
+| Spread of the gm ratio of two cells, 30 samples | 1.33% | | | at most 1.41% at tt (gm_mismatch) |
+| Spread of the bias unit current, 30 samples | 2.08% | | | at most 3.3% at tt (bias_mismatch) |
 
 The mismatch deck measures two gm_ota on one gm_bias at vtune 0.71 V, the tuned point at tt, with both cells' outputs held at vcm by voltage sources. A cell whose outputs float at DC integrates its own offset current and rails, so floating outputs would measure the PMOS sources' mismatch instead of gm's.
 
