@@ -2,7 +2,7 @@
 PYTHON ?= python3
 DESIGN ?= designs/lpf5.toml
 
-.PHONY: all install build synth size netlist layout layout-rules element-table test pytest signoff clean
+.PHONY: all install build synth size netlist layout caps layout-rules element-table test pytest signoff clean
 
 all: install build
 
@@ -10,7 +10,7 @@ all: install build
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: synth size netlist layout
+build: synth size netlist layout caps
 
 synth:
 	$(PYTHON) -m rotaxa synth $(DESIGN)
@@ -23,6 +23,9 @@ netlist:
 
 layout:
 	$(PYTHON) -m rotaxa layout $(DESIGN)
+
+caps:
+	$(PYTHON) -m rotaxa caps $(DESIGN)
 
 layout-rules:
 	$(PYTHON) -m rotaxa layout-rules $(DESIGN)

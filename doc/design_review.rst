@@ -19,14 +19,14 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - A non-dominant pole of 100 MHz per cell gives 4.7 dB of ripple after retuning, 300 MHz gives 2.0 dB and 1 GHz gives 1.3 dB.
      - high
      - Net phase error of gm at most 0.1 degree at 2.5 MHz at every corner, counting the lead of finite output resistance, with phase-lead compensation.
-     - ``test_one_pole_per_cell_after_retuning`` puts one pole in every ideal cell, retunes the -3 dB point in four fixed steps and reads 4.71, 2.02 and 1.29 dB. The ota bench prints the net phase error of gm at 2.5 MHz at every corner on the extracted cell (row gm_phase_error): 0.012, 0.117 and 0.104 degrees at tt, ss and ff for the telescopic cell, after 0.158, 0.893 and 0.432 for the folded one. On the schematic filter with the extracted cells the ac bench reads 1.067 dB of ripple at ss.
+     - ``test_one_pole_per_cell_after_retuning`` puts one pole in every ideal cell, retunes the -3 dB point in four fixed steps and reads 4.71, 2.02 and 1.29 dB. The ota bench prints the net phase error of gm at 2.5 MHz at every corner on the extracted cell (row gm_phase_error): 0.012, 0.117 and 0.104 degrees at tt, ss and ff for the telescopic cell, after 0.158, 0.893 and 0.432 for the folded one. On the schematic filter (schematic cells) the ac bench reads 1.067 dB of ripple at ss.
      - Covered now on the ideal netlist, at cell level and on the schematic filter. The cell row is not met and is pending; the filter's ripple row is met on the schematic.
    * - 2
      - Halving C4 is tuned away when the bench retunes the filter's own -3 dB point (39.6 dB on the ideal ladder).
      - high
      - The benches tune through a replica integrator that shares the filter's bias, and the edge sits 3% high.
      - ``test_halved_c4_retuned_on_its_own_cutoff`` reads 39.62 dB. ``test_halved_c4_tuned_through_the_replica`` reads 33.89 dB with the edge at 2.5 MHz and 31.23 dB with the edge at 2.575 MHz. On the filter, the fault halved_lowest_zero_capacitor halves 2 C4 in the netlist writer, and the ac bench, tuned through the replica, reads 30.48 to 31.64 dB over tt, ss and ff and fails the attenuation row (``signoff run signoff/lpf5.toml``).
-     - Covered now on the ideal netlist and on the schematic filter with the extracted cells. Not covered: the filter's layout, which is not built yet.
+     - Covered now on the ideal netlist and on the schematic filter. Not covered: the filter's layout, which is not built yet.
    * - 3
      - With gm tuned by current alone, the ss corner with high capacitance needs 1.7 times the tt current, which breaks the 1.0 mA row.
      - high
@@ -79,8 +79,8 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - Loading the kit's models dominates a whole-filter run (review round two: one gm_ota with gm_bias loads in 15.6 s, twelve in 121.9 s), so about 45 whole-filter runs per sign-off would take over an hour on 2 cores.
      - high
      - Time one whole-filter run first; bisect on the replica inside the same run as the filter's sweeps; one run per corner and per mismatch sample; a short fixed-vtune deck for cell mismatch.
-     - One ac run alone at tt took about 98 s, of which about 28 s loading the models. In ``signoff run signoff/lpf5.toml`` (8 cores) the filter benches took ac 3 runs, 370 s of run time in all, tune 6 runs 600 s, mc 30 runs 3,348 s; the whole run 14 min 26 s. The .ci/run time on 2 cores is not in this table.
-     - Covered by the run times on 8 cores.
+     - One ac run alone at tt took about 98 s, of which about 28 s loading the models. In ``signoff run signoff/lpf5.toml`` (8 cores) the filter benches took ac 3 runs, 257 s of run time in all, tune 6 runs 448 s, mc 30 runs 2,464 s; the whole run 12 min 53 s. On 2 cores (taskset on a clean clone, empty HOME) .ci/run took 34 min 2 s, of which the spec group 1,374 s and the faults 419 s.
+     - Covered by the run times on 8 and on 2 cores.
    * - 12
      - A gm mismatch row that re-bisects vtune in every sample cannot fail: the ota bench on stand-in cells scaled by 0.95, 1.00 and 1.05 reads 50.0020, 50.0030 and 49.9974 uS.
      - high
@@ -91,7 +91,7 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - Halving 2C4 in the synthesis output breaks the build (its own ideal run fails and exits 1) and retunes the replica target from 2.6521 to 2.5009 MHz, which hides the damage.
      - high
      - The fault patches the transistor-level netlist writer after the synthesis' checks, so the replica target stays the clean one.
-     - The fault halved_lowest_zero_capacitor patches rotaxa/filter_netlist.py and rebuilds only the netlist; the ac bench reads 30.48 to 31.64 dB and fails the attenuation row (``signoff run signoff/lpf5.toml``).
+     - The fault halved_lowest_zero_capacitor patches the capacitor list of rotaxa/filter_netlist.py and rebuilds only the filter's netlist and the capacitor block, which both take that list; the ac bench reads 30.48 to 31.64 dB and fails the attenuation row (``signoff run signoff/lpf5.toml``).
      - Covered now and caught.
    * - 14
      - The saturation reader left out the range device only because its gate net was named vtune. With the gate on a vc2 net from gm_bias, the triode device counts as a saturated one and the met row gm_saturation_margin would fail.
@@ -99,4 +99,9 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - The reader recognises the range device by its role: a device whose drain and source join the two halves of the input pair, found from the devices gated by the cell's first two ports, in either pin order. A pair whose halves share a net fails the reader.
      - ``tests/test_saturation.py`` puts the range device's gate on vc2 and other names, in both pin orders, and checks that netlists without an input pair or with halves on one net fail. gm_saturation_margin reads 62.9 mV at ss on the extracted cell, whose range device is gated by vc2.
      - Covered now and met.
-
+   * - 15
+     - A capacitor row "extracted within 2% of the synthesis" fails at ss and ff on a correct array: the unit grows by about 14% at cap high and shrinks by about 13% at cap low against the synthesis' single value.
+     - medium
+     - Compare each capacitor with its unit count times that corner's unit value from the kit's area and perimeter capacitance.
+     - The cap bench (benches/caps.py, row cap_match) reads the area and perimeter capacitance from the capacitor-corner file of each run's header, 253.503 fF, 288.896 fF and 219.213 fF for the 11.07 um unit at tt, ss and ff (``tests/test_caps_bench.py`` holds these to the hand calculation). On the extracted lpf5_caps the largest error reads 0.996%, 0.874% and 1.151% at tt, ss and ff (``signoff sim signoff/lpf5.toml caps`` at each corner).
+     - Covered now and met.

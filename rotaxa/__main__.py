@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, element_table, filter_netlist, layout, layout_rules, sizing, study, synth, tuning
+from . import cap_array, cells, element_table, filter_netlist, layout, layout_rules, sizing, study, synth, tuning
 from .kits import characterise as kit_data
 from .prototype import elliptic_prototype, synthesise_ladder
 from .figures import MeasurementError
@@ -109,6 +109,29 @@ def _netlist(arguments):
     return 0
 
 
+def _caps(arguments):
+    """The capacitor block's schematic and its layout, drawn by Magic"""
+    design = load_design(arguments.design)
+    synthesis = Path(arguments.build) / "synth" / design.name / "synth.json"
+    spice, gds, plan = cap_array.build(synthesis, arguments.design, Path(arguments.build) / "netlist",
+                                       Path(arguments.build) / "layout")
+    dummies = sum(unit.dummy for unit in plan.units)
+    print(f"{plan.name}: {len(plan.units) - dummies} units and {dummies} dummies on {plan.rows} rows of "
+          f"{plan.columns}, {plan.width / 1000:.2f} um x {plan.height / 1000:.2f} um")
+    print(f"wrote {spice}")
+    print(f"wrote {gds}")
+    return 0
+
+
+def _caps_picture(arguments):
+    """The capacitor block's floor plan, rendered from its GDS by KLayout"""
+    block = filter_netlist.capacitor_block(load_design(arguments.design).name)
+    gds = Path(arguments.build) / "layout" / f"{block}.gds"
+    cap_array.picture(gds, arguments.output, block)
+    print(f"wrote {arguments.output}")
+    return 0
+
+
 def _layout(arguments):
     _, _, result = _sized(arguments.design, arguments.build)
     for cell in (result.ota, result.bias):
@@ -146,6 +169,18 @@ def _layout_rules(arguments):
         found = layout_rules.check_rings(gds, cell.name) + layout_rules.check_pairs(description)
         print(f"layout rules: {cell.name}: " + ("rings and matched pairs hold" if not found else "; ".join(found)))
         messages += found
+    design = load_design(arguments.design)
+    synthesis = Path(arguments.build) / "synth" / design.name / "synth.json"
+    document = filter_netlist.read_synthesis(synthesis)
+    capacitors = filter_netlist.capacitors(document, synthesis)
+    block = filter_netlist.capacitor_block(design.name)
+    gds = Path(arguments.build) / "layout" / f"{block}.gds"
+    units = layout_rules.read_units(gds, block)
+    found = layout_rules.check_arrays(units, cap_array.expected_units(capacitors), cap_array.DUMMY_NET,
+                                      cap_array.side_nm(document))
+    print(f"layout rules: {block}: " + (f"{len(units)} units of one size, unit counts, interleaved halves "
+                                                "and the dummy ring hold" if not found else "; ".join(found)))
+    messages += found
     return 1 if messages else 0
 
 
@@ -171,7 +206,9 @@ COMMANDS = [
     ("size", "size gm_ota and gm_bias and check their operating point", _size, False, True),
     ("netlist", "write the filter's transistor-level netlist from the synthesis", _netlist, False, True),
     ("layout", "lay out gm_ota and gm_bias with Magic", _layout, False, True),
-    ("layout-rules", "check guard rings and common-centroid pairs", _layout_rules, False, True),
+    ("caps", "write the capacitor block lpf5_caps and draw it with Magic", _caps, False, True),
+    ("caps-picture", "render the capacitor block's floor plan from its GDS", _caps_picture, True, True),
+    ("layout-rules", "check guard rings, common-centroid pairs and the capacitor arrays", _layout_rules, False, True),
     ("sweep", "sweep vtune over the corners and crossings, outside CI", _sweep, True, True),
     ("reference-study", "report the bias reference's spread over the corners and crossings", _reference_study, True, True),
     ("element-table", "write the comparison with the published table", _element_table, True, False),
@@ -196,7 +233,7 @@ def main(argv=None):
         print(f"rotaxa: error: {error}", file=sys.stderr)
         return 2
     except (SimulationError, MeasurementError, layout.LayoutError, layout_rules.RuleError,
-            kit_data.KitError, tuning.TuningError, filter_netlist.NetlistError) as error:
+            kit_data.KitError, tuning.TuningError, filter_netlist.NetlistError, cap_array.ArrayError) as error:
         print(f"rotaxa: failed: {error}", file=sys.stderr)
         return 1
 

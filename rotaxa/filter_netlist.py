@@ -11,6 +11,8 @@ PORTS = ("inp", "inn", "outp", "outn", "vtune", "vgain", "rep_inp", "rep_inn", "
 REPLICA = "C_rep"
 # the cell whose range device vgain sets
 GAIN_CELL = "G_in"
+# the capacitor block's dummies and substrate
+CAPACITOR_GROUND = "vss"
 
 
 class NetlistError(ValueError):
@@ -112,6 +114,24 @@ def capacitors(document, path="synthesis output"):
     return result
 
 
+def capacitor_block(design):
+    """Name of the block that holds a design's capacitors"""
+    return f"{design}_caps"
+
+
+def capacitor_ports(capacitor_list):
+    """Ports of the capacitor block: every capacitor's nets in the filter's order, then the dummies' net"""
+    nets = []
+    for capacitor in capacitor_list:
+        for instance in capacitor["instances"]:
+            for name in (instance["top"], instance["bottom"]):
+                if name not in nets:
+                    nets.append(name)
+    if CAPACITOR_GROUND in nets:
+        raise NetlistError(f"the capacitor block's ground {CAPACITOR_GROUND} is also a capacitor's net")
+    return nets + [CAPACITOR_GROUND]
+
+
 def cells(order):
     """The ladder's transconductors and the replica, each with its pins and its range control"""
     result = [{"name": name, "pins": cell_pins(name, order), "range": "vc2g" if name == GAIN_CELL else "vc2"}
@@ -127,9 +147,11 @@ def write(synthesis_path, folder, source):
     if not isinstance(name, str) or not name.isidentifier():
         raise NetlistError(f"{synthesis_path}: the design name must be a plain identifier, not {name!r}")
     order = document["prototype"]["order"]
+    capacitor_list = capacitors(document, synthesis_path)
+    block = {"name": capacitor_block(name), "ports": capacitor_ports(capacitor_list),
+             "units": sum(len(c["instances"]) for c in capacitor_list)}
     text = render("filter.spice.j2", name=name, order=order, source=source, synthesis=str(synthesis_path),
-                  unit=document["unit"], ports=PORTS, cells=cells(order),
-                  capacitors=capacitors(document, synthesis_path))
+                  unit=document["unit"], ports=PORTS, cells=cells(order), capacitors=capacitor_list, block=block)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.spice"

@@ -37,7 +37,8 @@ MODELS = {
 # Magic's own names for the layers drawn here
 MAGIC_LAYERS = {"psd": "psubstratepdiff", "psc": "psubstratepcontact", "nsd": "nsubstratendiff",
                 "nsc": "nsubstratencontact", "li": "locali", "mcon": "viali", "m1": "metal1",
-                "via1": "m2contact", "m2": "metal2", "nwell": "nwell"}
+                "via1": "m2contact", "m2": "metal2", "nwell": "nwell", "m3": "metal3", "via3": "via3",
+                "m4": "metal4", "capm": "mimcap", "mimcc": "mimcapcontact"}
 
 # generator rules (nm)
 GRID = 10
@@ -876,6 +877,16 @@ def _um(nm):
     return f"{nm / 1000:.3f}"
 
 
+def magic_script(name, units, rectangles, labels, width, height):
+    """Magic Tcl script that places generated devices, paints rectangles, labels ports and writes the GDS
+    beside itself; rectangles and labels are in nm with the short layer names of MAGIC_LAYERS"""
+    painted = [(MAGIC_LAYERS[layer],) + tuple(_um(value) for value in box) for layer, *box in rectangles]
+    pins = [(port, index, MAGIC_LAYERS[layer]) + tuple(_um(value) for value in box)
+            for port, index, layer, *box in labels]
+    return ENVIRONMENT.get_template("cell_layout.tcl.j2").render(
+        name=name, units=units, rectangles=painted, labels=pins, width=_um(width), height=_um(height))
+
+
 def layout_script(cell):
     """Magic Tcl script that draws a cell and writes its GDS beside itself"""
     plan = plan_layout(cell)
@@ -883,13 +894,7 @@ def layout_script(cell):
               "x": _um(unit.x), "y": _um(unit.y), "width": _um(unit.width),
               "height": _um(unit.height), "w": _um(unit.finger), "l": _um(unit.length),
               "nf": unit.fingers} for unit in plan.units]
-    rectangles = [(MAGIC_LAYERS[layer],) + tuple(_um(value) for value in box)
-                  for layer, *box in plan.rectangles]
-    labels = [(port, index, MAGIC_LAYERS[layer]) + tuple(_um(value) for value in box)
-              for port, index, layer, *box in plan.labels]
-    return ENVIRONMENT.get_template("cell_layout.tcl.j2").render(
-        name=plan.name, units=units, rectangles=rectangles, labels=labels,
-        width=_um(plan.width), height=_um(plan.height))
+    return magic_script(plan.name, units, plan.rectangles, plan.labels, plan.width, plan.height)
 
 
 def write_layout_script(cell, folder="build/layout"):

@@ -10,7 +10,7 @@ import re
 
 import pytest
 
-from rotaxa import filter_netlist, synth
+from rotaxa import cap_array, filter_netlist, synth
 from rotaxa.ngspice import run
 
 F_PASS, F_STOP = 2.5e6, 3.75e6
@@ -22,11 +22,20 @@ def synthesis(design):
     return synth.synthesise(design, log=lambda *_: None)
 
 
+def filter_and_block(path, folder):
+    """The filter's netlist and its capacitor block's schematic, both written from the synthesis output at path"""
+    text = filter_netlist.write(path, folder, "designs/lpf5.toml").read_text()
+    document = filter_netlist.read_synthesis(path)
+    block = cap_array.schematic(filter_netlist.capacitors(document, path), document["unit"], "designs/lpf5.toml",
+                                str(path))
+    return f"{text}\n{block}"
+
+
 @pytest.fixture(scope="module")
 def netlist(synthesis, tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
     (folder / "synth.json").write_text(json.dumps(synth.summary(synthesis), default=float))
-    return filter_netlist.write(folder / "synth.json", folder, "designs/lpf5.toml").read_text()
+    return filter_and_block(folder / "synth.json", folder)
 
 
 def bench(root, folder, netlist, deck, at=None, **parameters):
@@ -116,7 +125,7 @@ def test_halved_bridge_keeps_the_replica_target_and_loses_attenuation(root, tmp_
         if row["name"] == "2" + filter_netlist.bridge_name(key):
             row["units"] = damaged.bridge_units[key]
     (tmp_path / "synth.json").write_text(json.dumps(summary, default=float))
-    netlist = filter_netlist.write(tmp_path / "synth.json", tmp_path, "designs/lpf5.toml").read_text()
+    netlist = filter_and_block(tmp_path / "synth.json", tmp_path)
     figures, _ = bench(root, tmp_path, netlist, "ac.sp")
     model = synth.model_figures(damaged.circuit(stand_in_gm(figures["vtune_v"])), design)
     print(f"2C4 at {damaged.bridge_units[key]} units: bench {figures['atten_db']:.3f} dB, model {model['atten_db']:.3f} dB")

@@ -7,7 +7,7 @@ from collections import Counter
 
 import pytest
 
-from rotaxa import filter_netlist, synth
+from rotaxa import cap_array, filter_netlist, synth
 from rotaxa.filter_netlist import NetlistError
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1"
@@ -45,8 +45,23 @@ def test_cells_and_ports(tmp_path, summary):
     assert " m=" not in text
 
 
-def test_every_unit_is_an_instance(tmp_path, summary):
+def test_capacitors_are_one_block(tmp_path, summary):
     text = written(tmp_path, summary)
+    assert instances(text, UNIT) == []
+    blocks = [line.split() for line in text.splitlines() if line.startswith("x") and line.split()[-1] == "lpf5_caps"]
+    assert len(blocks) == 1
+    assert blocks[0][1:-1] == ["n1p", "n1n", "n2p", "n2n", "n3p", "n3n", "n4p", "n4n", "outp", "outn", "rep_outp",
+                               "rep_outn", "vss"]
+    assert "* capacitors, 144 units in all:" in text
+
+
+def block_schematic(summary):
+    capacitors = filter_netlist.capacitors(summary)
+    return cap_array.schematic(capacitors, summary["unit"], "designs/lpf5.toml", "synth.json")
+
+
+def test_every_unit_is_an_instance(summary):
+    text = block_schematic(summary)
     units = instances(text, UNIT)
     assert len(units) == summary["unit"]["units"] == 144
     side = f"{summary['unit']['side_um']:.2f}"
@@ -68,9 +83,9 @@ def test_lowest_zero_bridge_in_either_order(zeros, expected):
 
 
 def test_the_lowest_zero_is_named_in_the_netlist(tmp_path, summary):
-    text = written(tmp_path, summary)
-    assert "* 2C4: 13 units, n3p-outp and n3n-outn, each half, across the inductor of the lowest transmission zero" \
-        in text
+    for text in (written(tmp_path, summary), block_schematic(summary)):
+        assert "* 2C4: 13 units, n3p-outp and n3n-outn, each half, across the inductor of the lowest transmission " \
+            "zero" in text
 
 
 def damaged(summary, change):

@@ -1,6 +1,6 @@
 # Channel-select filter lpf5
 
-lpf5 is a fully differential 5th-order elliptic low-pass with 1 dB ripple up to 2.5 MHz and 40 dB of attenuation from 3.75 MHz. It simulates a doubly terminated LC ladder with eleven identical transconductors (gm_ota) of 50 uS on one bias block (gm_bias) and floating MIM capacitors, and a twelfth transconductor forms the tuning replica. Its passband gain is -6.02 dB because of the double termination. The filter's netlist is written by `python3 -m rotaxa netlist designs/lpf5.toml` and measured on the schematic, with the extracted gm_ota and gm_bias, by the ac, tune and mc benches; its layout is not built yet, so the filter's rows are judged on the schematic.
+lpf5 is a fully differential 5th-order elliptic low-pass with 1 dB ripple up to 2.5 MHz and 40 dB of attenuation from 3.75 MHz. It simulates a doubly terminated LC ladder with eleven identical transconductors (gm_ota) of 50 uS on one bias block (gm_bias) and floating MIM capacitors, and a twelfth transconductor forms the tuning replica. Its passband gain is -6.02 dB because of the double termination. The filter's netlist is written by `python3 -m rotaxa netlist designs/lpf5.toml` and measured by the ac, tune and mc benches. Its capacitors are drawn as the block lpf5_caps, but the whole filter's layout is not built yet, so signoff judges the filter's rows on the schematic: lpf5 with the schematics of gm_ota, gm_bias and lpf5_caps, not their extracted netlists.
 
 ## Ideal ladder
 
@@ -34,7 +34,7 @@ The array holds 144 units, 24,599 um^2 of unit area. The rounded ideal ladder gi
 
 ## The filter's netlist
 
-build/netlist/lpf5.spice is written from the synthesis output (build/synth/lpf5/synth.json) through a Jinja2 template by `make`. It holds gm_bias, the eleven cells of the signal flow (G_in, G_s, G_1a to G_1d, G_2a to G_2d, G_l) and G_rep as gm_ota instances, and every capacitor as repeated instances of the synthesis' cap_mim_m3_1 unit, with no m=. A floating capacitor's units are split into two halves of opposite plate orientation, so that both nets of a node see the same bottom-plate capacitance; a bridging capacitor's odd unit goes to the half whose top plate is on the lower-numbered node. G_in's range device is on vc2g, which vgain sets through its own converter in gm_bias; every other cell is on vc2 from vtune.
+build/netlist/lpf5.spice is written from the synthesis output (build/synth/lpf5/synth.json) through a Jinja2 template by `make`. It holds gm_bias, the eleven cells of the signal flow (G_in, G_s, G_1a to G_1d, G_2a to G_2d, G_l) and G_rep as gm_ota instances, and one instance of the capacitor block lpf5_caps (below), whose schematic holds every capacitor as repeated instances of the synthesis' cap_mim_m3_1 unit, with no m=, written from the same capacitor list. A floating capacitor's units are split into two halves of opposite plate orientation, so that both nets of a node see the same bottom-plate capacitance; a bridging capacitor's odd unit goes to the half whose top plate is on the lower-numbered node. Until the filter's layout exists, signoff simulates the filter with the block's schematic, so the block's wiring is not yet in the filter's figures. G_in's range device is on vc2g, which vgain sets through its own converter in gm_bias; every other cell is on vc2 from vtune.
 
 ## Tuning through the replica
 
@@ -54,7 +54,7 @@ tests/test_filter_benches.py runs the three decks on a stand-in lpf5 of ideal ce
 
 ## Measured figures
 
-From `signoff run signoff/lpf5.toml` on 2026-12-24 (8 cores, 14 min 26 s), the schematic lpf5 with the extracted gm_ota and gm_bias and the kit's MIM units at each corner's capacitor corner:
+From `signoff run signoff/lpf5.toml` on 2026-12-24 (8 cores, 12 min 53 s; an earlier run that day before the capacitor block, 14 min 26 s, read the same figures), the schematic lpf5 with the schematics of gm_ota, gm_bias and lpf5_caps, the kit's MIM units at each corner's capacitor corner:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -66,14 +66,56 @@ From `signoff run signoff/lpf5.toml` on 2026-12-24 (8 cores, 14 min 26 s), the s
 | Tuned vtune of the ac bench (V) | 0.718 | 0.919 | 0.668 | |
 | Mismatch samples that hold, of 30 | 19 | not run | not run | at least 90% at tt |
 
-Every binding filter row is met on the schematic at every corner except the mismatch yield. The rows stay pending until the filter's layout exists. The specification asks for the mismatch yield at the typical corner only, so the mc bench was not run at ss and ff.
+Every binding filter row is met on the schematic at every corner except the mismatch yield.
 
-Of the 11 samples that do not hold, one tunes and reads 3.57 dB of ripple and ten are voided by the search's mode check: the filter's DC gain lies 1.0 to 3.8 dB away from -6.02 dB at a search step between 0.6 V and 0.71 V. The likely cause, from reasoning and not yet confirmed by a probe, is G_in's own range converter: its mismatch against vc2 moves G_in's gm against G_s and G_l, and so the DC gain, by several percent where the tuning law is steep. Whether those ten samples would hold on ripple and attenuation alone was not measured. An earlier run whose replica feedback was taken from its own outputs held 10 of 30: there the replica's output common-mode offset moved its gm away from the filter's.
+The ac deck of that run was also rerun outside CI at each corner with the extracted gm_ota, gm_bias and lpf5_caps (build/signoff/lpf5/netlists/) in place of their schematics. It read 0.946, 1.201 and 1.007 dB of ripple, 50.78, 49.85 and 51.82 dB of attenuation, 0.343, 0.362 and 0.372 mA, and a tuned vtune of 0.725, 0.942 and 0.672 V at tt, ss and ff: the extracted cells' phase error at ss (0.117 degrees, against 0.1) raises the ripple there by 0.13 dB, still inside the 1.5 dB row. These figures are a study, not the sign-off's: the filter itself is not laid out, so the wiring between its blocks is missing. The rows stay pending until the filter's layout exists. The specification asks for the mismatch yield at the typical corner only, so the mc bench was not run at ss and ff.
+
+Of the 11 samples that do not hold, one tunes and reads 3.57 dB of ripple and ten are voided by the search's mode check: the filter's DC gain lies 1.0 to 3.8 dB away from -6.02 dB at a search step between 0.6 V and 0.71 V. A probe of sample 17, its deck rerun outside CI with prints added at vtune 0.698 V, found the filter in its mode (every node's common mode within 9 mV of vcm and every node's differential offset within 12 mV) with a DC gain 1.73 dB low, and vc2g, which G_in's own range converter makes from vgain, 35.8 mV below vc2. So these samples fail on the passband gain that G_in's converter sets, which the bench's mode check counts against the search; whether they would hold on ripple and attenuation alone was not measured. The bench was kept as it is: a gain 1 dB or more off is outside the filter's intended operation. The candidates for the design are a larger vgain converter (four times the devices took the gm spread of a cell on vc2g against one on vc2 from 5% to 3.3% for 7,080 um^2, the transconductor description) and a vc2g derived from vc2 itself; neither was tried here. An earlier run whose replica feedback was taken from its own outputs held 10 of 30: there the replica's output common-mode offset moved its gm away from the filter's.
 
 The faults on the filter: halving 2 C4 in the netlist writer (halved_lowest_zero_capacitor) reads 30.48 to 31.64 dB of attenuation over the corners and fails the attenuation row; the shrunken tail device leaves the tune bench with no vtune_v for a 3.0 MHz cutoff (shrunken_tail_device_tune_high).
 
 Where the mode ends: in the nominal runs every search step at every corner was in mode. At tt the step at 0.3 V reads a DC gain 0.45 dB low and at ff 0.35 dB low; the search at ss did not go below 0.9 V. At -0.3 V the replica's gain is 0.020 to 0.047 of unity (gm about 1.5 uS), so the mode ends between -0.3 V and 0.3 V at every corner; the bench does not judge the window's ends.
 
+## Capacitor block
+
+lpf5_caps holds every capacitor of the filter as MIM units: `python3 -m rotaxa caps designs/lpf5.toml` (part of `make`) writes its schematic, build/netlist/lpf5_caps.spice, from the capacitor list that the filter netlist uses, and draws its layout with Magic from a Tcl script that rotaxa/cap_array.py writes. signoff checks its DRC, LVS and extraction as the cell lpf5_caps.
+
+![lpf5_caps floor plan](lpf5_caps.png)
+
+The picture is rendered from build/layout/lpf5_caps.gds by KLayout with `python3 -m rotaxa caps-picture designs/lpf5.toml doc/lpf5_caps.png` (generated, not drawn by hand): metal3 in blue, the MIM layer in orange, metal4 in green.
+
+- **The unit** is the synthesis' cap_mim_m3_1 square of 11.07 um, drawn here from layers, not by the kit's generator: a metal3 bottom plate 0.2 um beyond the MIM layer, and a metal4 strap 0.5 um wide and 3 um long on a MIM contact at the plate's edge towards its wiring channel. The strap covers only a small part of the plate, because Magic's extraction counts metal4 over the bottom plate as wiring capacitance between the plates: in a trial layout with metal4 over the whole plate (its DRC, LVS and extraction by signoff on 2026-12-24), C1 gained 399 fF of wiring between its nets, 16.6 fF a unit or 6.6%. The units stand on a pitch of 13.07 um across a row.
+- **The array order.** The 144 units fill an inner grid of 12 by 12 in point-symmetric pairs, from the centre outwards, so that each capacitor's units lie in a band of rows mirrored through the centre. Every capacitor of an even unit count has its centroid on the array's centre, so a linear gradient in any direction leaves its ratio to the others where it was. The bridging capacitors' halves have odd counts (5 and 13); their odd units are paired with each other on the places nearest the centre, which leaves each half's centroid 0.1 of a pitch (2C2) and 0.04 of a pitch (2C4) from the centre, while each pair of halves is centred. Along the pairs, a capacitor's two plate orientations alternate.
+- **The dummies** are a ring of 52 units around the array, with both plates on vss, which LVS drops.
+- **Wiring.** Rows face each other in pairs across a wiring channel. Each unit runs a metal3 stub from its bottom plate and another from a via3 on its strap (1.4 um clear of the MIM layer, the kit's 1.34 um spacing of other metal3 to the MIM layer) into the channel, to metal4 tracks on a 1.6 um pitch, one for each net of the two rows. The tracks hold the p nets, vss and the n nets in mirrored order, so that each p net's neighbours mirror its n net's, and a vss track runs between the two nets of one capacitor where they would lie side by side. The tracks end on metal3 spines left of the array, one per net, which carry the port labels (n1p, n1n, ... outn, rep_outp, rep_outn, vss).
+- **Its size.** The writer tries inner widths from 6 to 24 units and keeps the least area among the blocks no more than twice as long as they are wide: 14 by 14 units with the ring, 202.8 um by 291.6 um. By the writer's own estimate the least area of any width, 58,966 um^2 at 10 by 20 units, is 0.3% below the chosen 59,127 um^2 and 2.6 times as long as it is wide.
+
+The layout-rule script (`python3 -m rotaxa layout-rules designs/lpf5.toml`) reads the units back from the GDS, with the nets of both plates from the pin labels, and checks that every unit has the synthesis' size, that each capacitor has the synthesis' count of units in each orientation, that a capacitor's two halves interleave (each half's units reach into the other half's span in both directions), and that every place on the array's edge holds a dummy with no hole in the grid. tests/test_cap_array.py breaks each part of the rule.
+
+The cap bench (benches/caps.py, row cap_match) compares each capacitor of the extracted block with its unit count times the kit's unit at the corner's capacitor corner, from the area and perimeter capacitance of the corner file that the run's header includes (2.00 fF/um^2 and 0.19 fF/um typical, 2.231 and 0.35 at cap high, 1.778 and 0.03 at cap low, 253.503 fF, 288.896 fF and 219.213 fF for the unit). The extracted value counts the MIM units between the capacitor's two nets at the same figures and every wiring capacitance between those two nets. From `signoff sim signoff/lpf5.toml caps --corner tt`, `ss` and `ff` on the extracted block (2026-12-24):
+
+| Capacitor | Units | tt | ss (cap high) | ff (cap low) |
+|---|---|---|---|---|
+| C1 | 24 | +0.682% | +0.599% | +0.789% |
+| CL1 | 12 | +0.740% | +0.650% | +0.856% |
+| C3 | 30 | +0.660% | +0.579% | +0.763% |
+| CL2 | 10 | +0.901% | +0.791% | +1.042% |
+| C5 | 20 | +0.753% | +0.661% | +0.871% |
+| 2 C2, n1p to n3p | 5 | +0.894% | +0.784% | +1.034% |
+| 2 C2, n1n to n3n | 5 | +0.996% | +0.874% | +1.151% |
+| 2 C4, n3p to outp | 13 | +0.754% | +0.661% | +0.872% |
+| 2 C4, n3n to outn | 13 | +0.662% | +0.581% | +0.766% |
+| C_rep | 12 | +0.899% | +0.789% | +1.039% |
+| Largest (cap_error_pct) | | 0.996% | 0.874% | 1.151% |
+
+Every capacitor lies within the row's 2% at every corner. The error is the wiring between a capacitor's own nets, which Magic extracts at one corner, so it is the largest share at cap low. The wiring also couples nets of different capacitors, by up to 25 fF (n3p to n4p 25.0 fF, n3n to n4n 23.4 fF, n2p to n3p 17.4 fF in the same extraction), which the filter's benches do not see yet: signoff simulates the filter on its schematic until the filter is laid out.
+
+The synthesis' own unit model gives 251.8 fF for the unit against the kit's 253.5 fF, 0.7% apart; the cap bench uses the kit's figures.
+
+**Area.** signoff reports 59,208 um^2 for lpf5_caps, 1,892 um^2 for gm_ota and 6,987 um^2 for gm_bias. The filter's twelve transconductors, gm_bias and the block come to about 88,900 um^2 before the wiring between them and the guard space around them: within the binding 150,000 um^2, and above the stretch 60,000 um^2, which the capacitor block alone nearly fills.
+
 ## Cost
 
-In that run each whole-filter run took 100 to 123 s under eight at a time: ac 3 runs (370 s of run time in all), tune 6 (600 s), mc 30 (3,348 s), ota 3 (192 s); the spec group took 606 s and the faults 259 s. One mc run alone took 63 to 68 s with three at a time.
+In that run on 8 cores the spec group took 445 s and the faults 328 s. Each whole-filter run took 52 to 96 s with eight at a time, and the benches' run time added up to: ac 3 runs 257 s, tune 6 runs 448 s, mc 30 runs 2,464 s, ota 3 runs 168 s, mismatch 30 samples 27 s, caps 3 runs 4 s. One mc run alone took 63 to 68 s with three at a time.
+
+On 2 cores (`taskset -c 0,1` on a clean clone of the commit before the capacitor block, with an empty HOME), `.ci/run` took 34 min 2 s: the tests 146 s, the spec group 1,374 s (mc 30 runs 2,004 s of run time, tune 6 runs 341 s, ac 3 runs 194 s, ota 3 runs 144 s, mismatch 20 s) and the faults 419 s.
