@@ -97,10 +97,6 @@ def corner_mim(header_text):
         raise BenchError(str(error)) from None
 
 
-def unit_farad(w_um, l_um, area, perimeter):
-    return area * w_um * l_um + perimeter * 2 * (w_um + l_um)
-
-
 def capacitors(synthesis_path):
     """(name, net a, net b, units) for each capacitor, each half of a bridging capacitor on its own"""
     document = filter_netlist.read_synthesis(synthesis_path)
@@ -117,11 +113,11 @@ def capacitors(synthesis_path):
 
 def errors(rows, side_um, units, wires, area, perimeter):
     """Per capacitor: expected and extracted farad and the error in percent"""
-    unit = unit_farad(side_um, side_um, area, perimeter)
+    unit = tuning.unit_farad(side_um, area, perimeter)
     results = []
     for name, a, b, count in rows:
         pair = {a, b}
-        mim = sum(unit_farad(w, l, area, perimeter) for top, bottom, w, l in units if {top, bottom} == pair)
+        mim = sum(tuning.mim_farad(w, l, area, perimeter) for top, bottom, w, l in units if {top, bottom} == pair)
         wiring = sum(value for x, y, value in wires if {x, y} == pair)
         expected = count * unit
         extracted = mim + wiring

@@ -100,10 +100,15 @@ def _tuning_figures(design_path, result, netlists, build):
     (Path(build) / "size" / "tuning.json").write_text(json.dumps(figures, indent=2) + "\n")
 
 
+def _synthesis_output(arguments):
+    """The design and the path of its synthesis output in the build folder"""
+    design = load_design(arguments.design)
+    return design, Path(arguments.build) / "synth" / design.name / "synth.json"
+
+
 def _netlist(arguments):
     """The filter's transistor-level netlist from the synthesis output"""
-    design = load_design(arguments.design)
-    synthesis = Path(arguments.build) / "synth" / design.name / "synth.json"
+    _, synthesis = _synthesis_output(arguments)
     path = filter_netlist.write(synthesis, Path(arguments.build) / "netlist", arguments.design)
     print(f"wrote {path}")
     return 0
@@ -111,8 +116,7 @@ def _netlist(arguments):
 
 def _caps(arguments):
     """The capacitor block's schematic and its layout, drawn by Magic"""
-    design = load_design(arguments.design)
-    synthesis = Path(arguments.build) / "synth" / design.name / "synth.json"
+    _, synthesis = _synthesis_output(arguments)
     spice, gds, plan = cap_array.build(synthesis, arguments.design, Path(arguments.build) / "netlist",
                                        Path(arguments.build) / "layout")
     dummies = sum(unit.dummy for unit in plan.units)
@@ -169,8 +173,7 @@ def _layout_rules(arguments):
         found = layout_rules.check_rings(gds, cell.name) + layout_rules.check_pairs(description)
         print(f"layout rules: {cell.name}: " + ("rings and matched pairs hold" if not found else "; ".join(found)))
         messages += found
-    design = load_design(arguments.design)
-    synthesis = Path(arguments.build) / "synth" / design.name / "synth.json"
+    design, synthesis = _synthesis_output(arguments)
     document = filter_netlist.read_synthesis(synthesis)
     capacitors = filter_netlist.capacitors(document, synthesis)
     block = filter_netlist.capacitor_block(design.name)

@@ -1,7 +1,7 @@
 """MIM capacitor block: the synthesis' capacitors as one unit array with a dummy ring, drawn by Magic
 
-Every unit is the synthesis' cap_mim_m3_1 square, drawn here as a metal3 bottom plate, the MIM layer, a MIM
-contact and a metal4 top plate. Units are placed in point-symmetric pairs about the array's centre, so a linear
+Every unit is the synthesis' cap_mim_m3_1 square, drawn here as a metal3 bottom plate, the MIM layer, and a MIM
+contact under a short metal4 strap at the plate's channel edge. Units are placed in point-symmetric pairs about the array's centre, so a linear
 gradient in any direction leaves every capacitor's centroid, and so every ratio, where it is. The two halves of a
 capacitor alternate along the pairs. A ring of dummy units, both plates on vss, surrounds the array.
 
@@ -14,7 +14,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import filter_netlist, layout
+from . import filter_netlist, layout, layout_rules
 from .netlist import render
 
 # Rules of the MIM layer and the wiring above it, nm, with margin over Magic's sky130 rules
@@ -88,7 +88,7 @@ def ports(capacitor_list):
 
 
 def _groups(capacitor_list):
-    """Each capacitor's units, one group for each pair of nets, halves alternating"""
+    """Each capacitor's units, one group for each pair of nets, split into its two plate orientations"""
     groups = []
     for capacitor in capacitor_list:
         by_pair = {}
@@ -147,11 +147,11 @@ def place(capacitor_list, columns):
     paired_leftovers = [(leftovers[i], leftovers[i + 1]) for i in range(0, len(leftovers) - 1, 2)]
     lone = leftovers[-1] if len(leftovers) % 2 else None
     sequence = paired_leftovers + sequence
-    if lone is not None:
-        if single is None:
-            raise ArrayError(f"{lone[1]['name']} is left without a mirrored place on a grid of {columns} columns")
     units = []
     if lone is not None:
+        # one unit left over takes the centre place, which only a grid of odd rows and columns has
+        if single is None:
+            raise ArrayError(f"{lone[1]['name']} is left without a mirrored place on a grid of {columns} columns")
         units.append(_unit(lone, single))
         single = None
     if len(sequence) > len(pairs):
@@ -270,17 +270,15 @@ def plan_array(capacitor_list, side_nm, columns, name=CELL):
         end = max(x for (k, _), x in reach.items() if k == channel)
         _rect(plan, "m4", spine_x[net_name], y, end, y + TRACK)
         _via(plan, spine_x[net_name], y)
-    low = min(y for y in track_y.values())
-    high = max(y for y in track_y.values()) + TRACK
-    for net_name in net_order:
-        ys = [y for (channel, n), y in track_y.items() if n == net_name]
+    # spines from each net's lowest track to the top of the block, with the port label at the top end
+    top = max(bottoms[-1] + side, max(track_y.values()) + TRACK)
+    for index, net_name in enumerate(net_order):
+        lowest = min(y for (_, n), y in track_y.items() if n == net_name)
         x = spine_x[net_name]
-        top = bottoms[-1] + side
-        _rect(plan, "m3", x, min(ys), x + STUB, max(top, high))
-        plan.labels.append((net_name, net_order.index(net_name) + 1, "m3", x, max(top, high) - STUB,
-                            x + STUB, max(top, high)))
-    plan.width = right - (min(spine_x.values()) - 0)
-    plan.height = max(bottoms[-1] + side, high) - min(0, low)
+        _rect(plan, "m3", x, lowest, x + STUB, top)
+        plan.labels.append((net_name, index + 1, "m3", x, top - STUB, x + STUB, top))
+    plan.width = right - min(spine_x.values())
+    plan.height = top
     return plan
 
 
@@ -397,14 +395,13 @@ def build(synthesis_path, source, netlist_folder="build/netlist", layout_folder=
 
 
 # layers of the floor-plan picture: GDS layer, fill colour, frame colour, dither pattern
-PICTURE_LAYERS = [((70, 20), 0x2f6fd0, 0x2f6fd0, 9), ((89, 44), 0xe08020, 0xa05000, 0),
-                  ((71, 20), 0x30a040, 0x207030, 5), ((70, 44), 0x202020, 0x202020, 0)]
+PICTURE_LAYERS = [(layout_rules.MET3, 0x2f6fd0, 0x2f6fd0, 9), (layout_rules.CAPM, 0xe08020, 0xa05000, 0),
+                  (layout_rules.MET4, 0x30a040, 0x207030, 5), (layout_rules.VIA3, 0x202020, 0x202020, 0)]
 
 
 def picture(gds, png, name=CELL, width=520):
     """Render the block's floor plan from its GDS with KLayout: metal3 plates and spines in blue, the MIM layer in
     orange, metal4 straps and tracks in green, vias in black"""
-    import klayout.db as db
     import klayout.lay as lay
     if not Path(gds).is_file():
         raise ArrayError(f"{gds}: no such layout; run python3 -m rotaxa caps first")

@@ -144,7 +144,7 @@ def read_units(gds, cell_name):
         return net.expanded_name() if net is not None else None
 
     units = []
-    for polygon in db.Region(cell.begin_shapes_rec(indexes["capm"])).merged().each():
+    for polygon in _region(layout, cell, CAPM).each():
         box = polygon.bbox()
         if not polygon.is_box():
             raise RuleError(f"{cell_name}: a MIM shape at {box} is not a rectangle")
@@ -167,13 +167,14 @@ def check_arrays(units, expected, dummy_net, side_nm):
     for unit in units:
         if unit["top"] is None or unit["bottom"] is None:
             messages.append(f"the unit at {unit['box'][:2]} has a plate on no labelled net")
-    # counts of each orientation
-    found = Counter((u["top"], u["bottom"]) for u in units if u["top"] != u["bottom"])
+    # counts of each orientation, of the units whose plates are both on named nets (the others are reported above)
+    found = Counter((u["top"], u["bottom"]) for u in units
+                    if u["top"] != u["bottom"] and None not in (u["top"], u["bottom"]))
     for key in sorted(set(found) | set(expected)):
         if found.get(key, 0) != expected.get(key, 0):
             messages.append(f"{found.get(key, 0)} units with the top plate on {key[0]} and the bottom plate on "
                             f"{key[1]}, against {expected.get(key, 0)} in the synthesis")
-    # halves of opposite orientation interleave: each half's units reach into the other half's box
+    # halves of opposite orientation interleave: the spans of the two halves' units overlap in both directions
     pairs = {frozenset(key) for key in expected}
     for pair in sorted(pairs, key=sorted):
         first, second = sorted(pair)

@@ -65,9 +65,14 @@ def mim_corners(kit, root=None):
     return {corner: read_mim(folder / name) for corner, name in CAPACITOR_FILES.items()}
 
 
+def mim_farad(w_um, l_um, area_farad, perimeter_farad):
+    """A MIM capacitor of w by l from its area and perimeter capacitance"""
+    return area_farad * w_um * l_um + perimeter_farad * 2 * (w_um + l_um)
+
+
 def unit_farad(side_um, area_farad, perimeter_farad):
     """Square MIM unit from its area and perimeter capacitance"""
-    return area_farad * side_um**2 + perimeter_farad * 4 * side_um
+    return mim_farad(side_um, side_um, area_farad, perimeter_farad)
 
 
 def ladder_at(capacitors, gm, c_unit, cells):

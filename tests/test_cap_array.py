@@ -230,3 +230,13 @@ def test_picture_of_a_block(tmp_path):
         cap_array.picture(tmp_path / "none.gds", tmp_path / "none.png")
     with pytest.raises(cap_array.ArrayError, match="no cell other"):
         cap_array.picture(gds, tmp_path / "other.png", name="other")
+
+
+def test_a_plate_on_no_labelled_net_fails_without_a_crash(capacitors, plan):
+    units = units_of(plan)
+    inner = next(i for i, u in enumerate(units) if u["top"] != "vss")
+    units[inner]["top"] = None
+    found = layout_rules.check_arrays(units, cap_array.expected_units(capacitors), "vss", SIDE)
+    print(found)
+    assert any("has a plate on no labelled net" in m for m in found)
+    assert any("against" in m for m in found)

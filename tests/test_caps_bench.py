@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from rotaxa import cap_array, filter_netlist, synth
+from rotaxa import cap_array, filter_netlist, synth, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -25,7 +25,7 @@ def test_unit_against_the_hand_calculation():
     hand = {"typical": 2.00 * 122.5449 + 0.19 * 44.28, "high": 2.231 * 122.5449 + 0.35 * 44.28,
             "low": 1.778 * 122.5449 + 0.03 * 44.28}
     for corner, (area, perimeter) in KIT.items():
-        value = caps.unit_farad(11.07, 11.07, area, perimeter) * 1e15
+        value = tuning.unit_farad(11.07, area, perimeter) * 1e15
         print(f"{corner}: {value:.3f} fF, by hand {hand[corner]:.3f} fF")
         assert value == pytest.approx(hand[corner], abs=1e-3)
     assert hand["typical"] == pytest.approx(253.503, abs=1e-3)
@@ -149,7 +149,7 @@ def test_bench_on_the_schematic_reads_zero(tmp_path, synthesis):
 @pytest.mark.parametrize("corner", ["high", "low"])
 def test_bench_at_the_capacitor_corners(tmp_path, synthesis, corner):
     # 1% of C1 at the typical unit is 60.841 fF; at another corner the same wiring is that share of its unit
-    unit = caps.unit_farad(11.07, 11.07, *KIT[corner])
+    unit = tuning.unit_farad(11.07, *KIT[corner])
     result = run_bench(tmp_path, synthesis, extracted(synthesis, ["Cw0 n1n n1p 60.8407f"]), corner)
     assert result.returncode == 0, result.stdout
     assert figure(result) == pytest.approx(60.8407e-15 / (24 * unit) * 100, abs=1e-4)
