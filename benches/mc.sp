@@ -164,6 +164,10 @@ if const.failed = 0
     let const.hold = 1
   end
   echo "mc: ripple $&const.ripple dB, attenuation $&const.atten dB, vtune $&const.vt V"
+  * the analog figures beside the count, so that the samples' spread shows
+  echo "ripple_db = $&const.ripple"
+  echo "atten_db = $&const.atten"
+  echo "vtune_v = $&const.vt"
 else
   echo "mc: the search left the operating mode or did not bracket the replica's target"
 end

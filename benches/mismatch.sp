@@ -22,6 +22,15 @@ xb ina inb obp obn vc1 vc2 vcm vbnc vbpc vdd 0 gm_ota
 vobp obp cmb 0
 vobn obn cmb 0
 
+* cascade: xc's inputs are xd's outputs, as every filter cell's inputs are another cell's outputs, so xd's
+* CMFB offset reaches xc's input common mode. xd's outputs carry a differential load of 1/gm_target, which holds
+* their differential mode at unity gain and leaves their common mode to xd's CMFB.
+xd ina inb odp odn vc1 vc2 vcm vbnc vbpc vdd 0 gm_ota
+rload odp odn {1 / gm_target}
+xc odp odn ocp ocn vc1 vc2 vcm vbnc vbpc vdd 0 gm_ota
+vocp ocp cmb 0
+vocn ocn cmb 0
+
 * vc1 short to vss
 * The resistor is 1e12 ohm while gm is measured, so vc1 is undisturbed, and 1 milliohm for the
 * current step.
@@ -33,15 +42,19 @@ set num_threads=1
 let target = 0
 let gma = 0
 let gmb = 0
+let gmc = 0
+let offset = 0
 let failed = 0
 
 op
 let const.target = v(target)
+let const.offset = ((v(odp) + v(odn)) / 2 - v(vcm)) * 1e3
 
 * gm of each cell at 10 kHz
 ac lin 1 1e4 1e4
 let const.gma = real((i(voap) - i(voan)) / 2)
 let const.gmb = real((i(vobp) - i(vobn)) / 2)
+let const.gmc = real((i(vocp) - i(vocn)) / 2 / (v(odp) - v(odn)))
 
 * check the mode: each gm within a factor of 2 of the target
 if const.gma < const.target / 2
@@ -56,10 +69,19 @@ end
 if const.gmb > const.target * 2
   let const.failed = 1
 end
+if const.gmc < const.target / 2
+  let const.failed = 1
+end
+if const.gmc > const.target * 2
+  let const.failed = 1
+end
 
 if const.failed = 0
   let ratio = const.gma / const.gmb
   echo "gm_ratio = $&ratio"
+  let cascade = const.gmc / const.gma
+  echo "gm_ratio_cascade = $&cascade"
+  echo "cascade_cm_offset_mv = $&const.offset"
 else
   echo "mismatch: a cell's gm is more than a factor of 2 from gm_target"
 end

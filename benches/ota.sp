@@ -9,8 +9,10 @@ ecm cmb 0 vcm 0 1
 * xa: gm, its phase and the cell current, outputs shorted to vcm above a few hertz
 xa ina inb oa ob vc1 vc2 vcm vbnc vbpc vdda 0 gm_ota
 vdda vdda 0 {vdd}
-eina ina sa vcm 0 1
-einb inb sb vcm 0 1
+eina ina sa cmi 0 1
+einb inb sb cmi 0 1
+* the inputs' common mode against vcm, moved for the common-mode slope of gm
+vcmi cmi vcm 0
 vsa sa 0 dc 0 ac 0.5
 vsb sb 0 dc 0 ac 0.5 180
 coa oa va 1
@@ -56,6 +58,9 @@ let low = 0
 let high = 0
 let low_mode = 0
 let high_mode = 0
+let gm_up = 0
+let gm_down = 0
+let cm_slope = 0
 
 op
 let const.target = v(target)
@@ -150,6 +155,16 @@ if const.failed = 0
   let slope = deriv(current)
   let inside = slope[2,42]
   let const.spread = vecmax(abs(inside / slope[22] - 1)) * 100
+  * common-mode slope of gm: both inputs 10 mV above, then below vcm, in percent of gm per mV
+  alter vcmi dc = 0.01
+  ac lin 1 1e4 1e4
+  let const.gm_up = real((i(voa) - i(vob)) / 2)
+  alter vcmi dc = -0.01
+  ac lin 1 1e4 1e4
+  let const.gm_down = real((i(voa) - i(vob)) / 2)
+  alter vcmi dc = 0
+  let const.cm_slope = (const.gm_up - const.gm_down) / const.gm / 20 * 100
+  let cm_slope_abs = abs(const.cm_slope)
   let gm_us = const.gm * 1e6
   let rout_mohm = const.rout / 1e6
   echo "vtune_v = $&const.vt"
@@ -158,6 +173,8 @@ if const.failed = 0
   echo "rout_mohm = $&rout_mohm"
   echo "gm_dev_pct = $&const.spread"
   echo "icell_ua = $&const.icell"
+  echo "gm_cm_slope_signed_pct_mv = $&const.cm_slope"
+  echo "gm_cm_slope_pct_mv = $&cm_slope_abs"
 else
   echo "ota: the search left the operating mode or did not bracket gm_target"
 end

@@ -50,18 +50,68 @@ def devices_meant_saturated(netlist_text, cell=CELL):
         raise MarginError(f"the input pair of {cell} shares net {sorted(shared)[0]}, so its range device cannot be told")
 
     # keep the rest
+    ports = {port.lower() for port in lines[0].split()[2:]}
+    joining = range_devices(devices, halves, ports)
     kept = {}
     for name, (drain, gate, source) in devices.items():
         # drop shorted dummies and capacitors
         if drain == source:
             continue
         # drop the range device, which joins the two halves of the pair
-        if {drain, source} & halves[0] and {drain, source} & halves[1]:
+        if name in joining:
             continue
         kept[name] = (drain, gate, source)
     if not kept:
         raise MarginError(f"no transistor of {cell} is meant to be saturated")
     return kept
+
+
+def range_devices(devices, halves, ports):
+    """The range device: devices that join the two halves of the pair, alone or in series on one gate through
+    nets that are neither ports nor the pair's own; a branch off the chain, such as a diode on its midpoint,
+    is not part of it"""
+    joining = {name for name, (drain, _, source) in devices.items()
+               if {drain, source} & halves[0] and {drain, source} & halves[1]}
+
+    def inside(net):
+        return net not in ports and net not in halves[0] and net not in halves[1]
+
+    for gate in {gate for _, gate, _ in devices.values()}:
+        edges = {name: (drain, source) for name, (drain, g, source) in devices.items()
+                 if g == gate and drain != source and name not in joining}
+        # prune the devices that end at an inside net no other device of this gate reaches
+        pruned = True
+        while pruned:
+            pruned = False
+            count = {}
+            for drain, source in edges.values():
+                for net in (drain, source):
+                    count[net] = count.get(net, 0) + 1
+            for name, ends in list(edges.items()):
+                if any(inside(net) and count[net] == 1 for net in ends):
+                    del edges[name]
+                    pruned = True
+        # group the inside nets that the rest connect, and keep each group's devices if they reach both halves
+        group = {}
+
+        def root(net):
+            while group.get(net, net) != net:
+                net = group[net]
+            return net
+
+        for drain, source in edges.values():
+            if inside(drain) and inside(source):
+                group[root(drain)] = root(source)
+        members = {}
+        for name, (drain, source) in edges.items():
+            for net in (drain, source):
+                if inside(net):
+                    members.setdefault(root(net), set()).add(name)
+        for names in members.values():
+            ends = {net for name in names for net in edges[name] if not inside(net)}
+            if ends & halves[0] and ends & halves[1]:
+                joining |= names
+    return joining
 
 
 def cases(log_text):

@@ -23,22 +23,20 @@ FLOOR_FINGERS = 2
 LIMIT_FINGERS = 3
 BOOST_SHARE = 1 / 12
 CONVERTER_FINGERS = 8
-# G_in's range control: the stage that makes vc2g from the gain converter's current is this many times the vc2
-# stage, every device in parallel fingers at the same current density, so that vc2g equals vc2 when vgain equals
-# vtune. Its mismatch, which no replica corrects, falls by the square root of the scale; four times took G_in's gm
-# spread on the schematic cells from 5.4% to 3.1% for 7,079 um2 more of gm_bias (the transconductor description,
-# gm_bias), which the passband gain, a stretch row, does not repay, so the stage stays single.
-GAIN_STAGE_SCALE = 1
+# the range gate of each cell: a diode on the midpoint of the range device's two halves, so that the gate sits one
+# diode above the pair's source common mode and gm does not follow the input common mode; the diode carries half
+# the converter's current from a copy of the converter's mirror with half its fingers
+RANGE_SOURCE_FINGERS = CONVERTER_FINGERS // 2
 PAIR_RATIO = 16
 RESERVE = 0.95
 VC2_HEADROOM = 0.15
-# the saturation margin is required at ss, where headroom is least; elsewhere devices need only saturate
-MARGIN_CORNERS = ("ss",)
+# the saturation margin is required at every corner and crossing
+MARGIN_CORNERS = CORNERS
 
 # channel lengths (um) of the device families, all characterised lengths
 LENGTHS = {"pair": 0.5, "unit_n": 2.0, "cascode_n": 0.5, "unit_p": 0.5, "cascode_p": 0.5, "cmfb": 2.0,
-           "range": 2.0, "reference_n": 4.0, "reference_p": 16.0, "resistor": 16.0, "ramp": 8.0,
-           "range_diode": 2.0, "mirror_p": 2.0, "level": 0.5, "start": 8.0}
+           "range": 1.0, "reference_n": 4.0, "reference_p": 16.0, "resistor": 16.0, "ramp": 8.0,
+           "range_diode": 16.0, "mirror_p": 4.0, "level": 0.5, "start": 8.0}
 MIN_WIDTH = 0.42
 DIODE_BLEND_IC = 4.0
 MAX_FINGER = 5.0
@@ -56,14 +54,25 @@ RESISTOR_WIDTH = 2.0
 GATE_DIODE_WIDTH = 0.84
 # the vcm stack's resistor drops a quarter volt on two tail units
 VCM_RESISTOR_SHARE = 1.1
+# vcm's replica finger has this share of a pair finger's width at its current density, which lifts vcm by about
+# n Ut ln 2 over the pair's own source voltage. vcm is centred for the worst corner: the tails at ff and vtune 0 V
+# (the range device off, so the sources follow the input's swing) against the range gate's current source at ss
+# and vtune 1.8 V. A narrower vcm resistor could not lift vcm instead: it leaves triode at ff.
+VCM_FINGER_SHARE = 0.5
 LEVEL_WIDTH = 5.0
 LEVEL_FINGERS = 12
 LEVEL_CASCODE_FINGERS = 4
-CONVERTER_P_WIDTH = 2.0
+# the converter's mirror and each cell's copy of it: wide enough that the copy saturates under the range gate at
+# ss and vtune 1.8 V
+CONVERTER_P_WIDTH = 4.0
 RAMP_WIDTH = 1.0
-RANGE_DIODE_WIDTH = 0.42
-# the wide-swing replica's source has a fifth of the unit's width over length
-REPLICA_SOURCE_RATIO = 7.0
+# the range gate's diode: 1.68 um / 16 um (LENGTHS["range_diode"]), whose 26.9 um2 of gate keeps its mismatch, which
+# moves the range gate and so gm, under the pair's; at 0.42 um / 4 um the cell's gm spread was 3.6%. Its source, a
+# copy of the converter's mirror, is at L 4 um (LENGTHS["mirror_p"]) for the same reason: at 2 um the spread was 2.0%
+RANGE_DIODE_WIDTH = 1.68
+# the wide-swing replica's source is REPLICA_SOURCE_RATIO times longer than the unit at the least width, which
+# leaves the PMOS sources about 75 mV above saturation at ff (7.0 left 49 mV)
+REPLICA_SOURCE_RATIO = 8.2
 START_UP = {"s1": (MIN_WIDTH, 1.0), "s2": (MIN_WIDTH, 16.0), "s3": (2.0, 0.5)}
 
 # CMFB compensation: a MIM capacitor of 125 fF from each output to the CMFB amplifier's output, vcmp, side
@@ -76,6 +85,8 @@ CMFB_CAPACITOR_UM = 7.76
 # the cmfb bench's variant of the cell: the output current sources' gates on their own port, vcmpx
 CMFB_CUT_NET = "vcmpx"
 CMFB_CUT_DEVICES = ("m4a", "m4b")
+# the range device's two halves, in series from one source of the pair to the other through smid
+RANGE_HALVES = ("mra", "mrb")
 
 OTA_PORTS = ("inp", "inn", "outp", "outn", "vc1", "vc2", "vcm", "vbnc", "vbpc", "vdd", "vss")
 BIAS_PORTS = ("vtune", "vgain", "vc1", "vc2", "vc2g", "vcm", "vbnc", "vbpc", "vdd", "vss")
@@ -379,7 +390,8 @@ def size(table, targets, reference_scale=None, reference_currents=None, referenc
                    "", "", "", "", "")
 
     # range device: a placeholder here, sized below once the levels are known
-    range_device = Device("mr", "nfet_01v8", 2.0, LENGTHS["range"], 1, "", "", "", "", "")
+    range_device = Device("mra", "nfet_01v8", 2.0, LENGTHS["range"], 1, "", "", "", "", "")
+    converter_p = Device("pc", "pfet_01v8", CONVERTER_P_WIDTH, LENGTHS["mirror_p"], 1, "", "", "", "", "")
 
     # the transconductor
     lead = round(targets.lead_capacitor_um, 2)
@@ -388,7 +400,11 @@ def size(table, targets, reference_scale=None, reference_currents=None, referenc
         _like(pair, "m2", pair.m, "d1p", "inn", "sn", "vss"),
         _like(unit_n, "m3a", TAIL_FINGERS, "sp", "vc1", "vss", "vss"),
         _like(unit_n, "m3b", TAIL_FINGERS, "sn", "vc1", "vss", "vss"),
-        _like(range_device, "mr", 1, "sp", "vc2", "sn", "vss", "triode"),
+        _like(range_device, "mra", 1, "sp", "rgate", "smid", "vss", "triode"),
+        _like(range_device, "mrb", 1, "smid", "rgate", "sn", "vss", "triode"),
+        Device("mrd", "nfet_01v8", RANGE_DIODE_WIDTH, LENGTHS["range_diode"], 1, "rgate", "rgate", "smid", "vss",
+               "sat"),
+        _like(converter_p, "mrp", RANGE_SOURCE_FINGERS, "rgate", "vc2", "vdd", "vdd"),
         _like(cascode_n, "m6a", cascode_n.m, "outn", "vbnc", "d1n", "vss"),
         _like(cascode_n, "m6b", cascode_n.m, "outp", "vbnc", "d1p", "vss"),
         _like(unit_p, "m5a", TAIL_FINGERS, "outn", "vbpc", "pn", "vdd"),
@@ -416,7 +432,6 @@ def size(table, targets, reference_scale=None, reference_currents=None, referenc
     resistor_width, diode_width = reference_geometry(reference_scale)
     reference_n = Device("n1", "nfet_01v8", REFERENCE_N_WIDTH, LENGTHS["reference_n"], 1, "", "", "", "", "")
     reference_p = Device("p1", "pfet_01v8", REFERENCE_P_WIDTH, LENGTHS["reference_p"], 1, "", "", "", "", "")
-    converter_p = Device("pc", "pfet_01v8", CONVERTER_P_WIDTH, LENGTHS["mirror_p"], 1, "", "", "", "", "")
     boost_width = round(CONVERTER_P_WIDTH * CONVERTER_FINGERS * BOOST_SHARE, 2)
     replica_fingers = TAIL_FINGERS // PAIR_FINGERS
     bias = [
@@ -432,32 +447,20 @@ def size(table, targets, reference_scale=None, reference_currents=None, referenc
         Device("s3", "nfet_01v8", *START_UP["s3"], 1, "su", "rg", "vss", "vss", "triode"),
         _like(reference_p, "pf", FLOOR_FINGERS, "vc1", "pb", "vdd", "vdd"),
         _like(unit_n, "nc1", 1, "vc1", "vc1", "vss", "vss"),
-        _like(converter_p, "pc", CONVERTER_FINGERS, "cd", "cd", "vdd", "vdd"),
-        Device("mv", "nfet_01v8", RAMP_WIDTH, LENGTHS["ramp"], 1, "cd", "vtune", "z", "vss", "sat"),
+        # the tuning converter's mirror diode is vc2, the range control that every cell copies
+        _like(converter_p, "pc", CONVERTER_FINGERS, "vc2", "vc2", "vdd", "vdd"),
+        Device("mv", "nfet_01v8", RAMP_WIDTH, LENGTHS["ramp"], 1, "vc2", "vtune", "z", "vss", "sat"),
         _like(reference_n, "nlim", LIMIT_FINGERS, "z", "nb", "vss", "vss", "ramp"),
-        Device("pcb", "pfet_01v8", boost_width, LENGTHS["mirror_p"], 1, "vc1", "cd", "vdd", "vdd", "sat"),
-        _like(converter_p, "pcd", CONVERTER_FINGERS, "vc2", "cd", "vdd", "vdd"),
-        Device("md", "nfet_01v8", RANGE_DIODE_WIDTH, LENGTHS["range_diode"], 1, "vc2", "vc2", "srep", "vss", "sat"),
-        _like(pair, "m1r", 1, "vdd", "vcm", "srep", "vss"),
-        _like(unit_n, "n3r", replica_fingers, "srep", "vc1", "vss", "vss"),
-        _like(converter_p, "pcs", CONVERTER_FINGERS, "cs", "cd", "vdd", "vdd"),
-        _like(unit_n, "ncs", 1, "cs", "cs", "vss", "vss"),
-        _like(unit_n, "ncs2", 1, "srep", "cs", "vss", "vss"),
-        _like(converter_p, "pcg", CONVERTER_FINGERS, "cdg", "cdg", "vdd", "vdd"),
-        Device("mvg", "nfet_01v8", RAMP_WIDTH, LENGTHS["ramp"], 1, "cdg", "vgain", "zg", "vss", "sat"),
+        Device("pcb", "pfet_01v8", boost_width, LENGTHS["mirror_p"], 1, "vc1", "vc2", "vdd", "vdd", "sat"),
+        # G_in's range control vc2g, from a second converter driven by vgain, built like the first
+        _like(converter_p, "pcg", CONVERTER_FINGERS, "vc2g", "vc2g", "vdd", "vdd"),
+        Device("mvg", "nfet_01v8", RAMP_WIDTH, LENGTHS["ramp"], 1, "vc2g", "vgain", "zg", "vss", "sat"),
         _like(reference_n, "nlimg", LIMIT_FINGERS, "zg", "nb", "vss", "vss", "ramp"),
-        _like(converter_p, "pcdg", CONVERTER_FINGERS * GAIN_STAGE_SCALE, "vc2g", "cdg", "vdd", "vdd"),
-        Device("mdg", "nfet_01v8", RANGE_DIODE_WIDTH, LENGTHS["range_diode"], GAIN_STAGE_SCALE, "vc2g", "vc2g",
-               "srepg", "vss", "sat"),
-        _like(pair, "m1rg", GAIN_STAGE_SCALE, "vdd", "vcm", "srepg", "vss"),
-        _like(unit_n, "n3rg", replica_fingers * GAIN_STAGE_SCALE, "srepg", "vc1", "vss", "vss"),
-        _like(converter_p, "pcsg", CONVERTER_FINGERS * GAIN_STAGE_SCALE, "csg", "cdg", "vdd", "vdd"),
-        _like(unit_n, "ncsg", GAIN_STAGE_SCALE, "csg", "csg", "vss", "vss"),
-        _like(unit_n, "ncs2g", GAIN_STAGE_SCALE, "srepg", "csg", "vss", "vss"),
         _like(unit_n, "nm", 1, "vc1m", "vc1", "vss", "vss"),
         _like(unit_p, "pm", 1, "vc1m", "vc1m", "vdd", "vdd"),
         _like(reference_p, "pv", replica_fingers * FLOOR_FINGERS, "vcm", "pb", "vdd", "vdd"),
-        _like(pair, "m1v", 1, "vcm", "vcm", "sb", "vss"),
+        Device("m1v", "nfet_01v8", round(pair.w * VCM_FINGER_SHARE, 2), pair.l, 1, "vcm", "vcm", "sb", "vss",
+               "sat"),
         Device("rb", "nfet_01v8", round(VCM_RESISTOR_SHARE * resistor_width, 2), LENGTHS["resistor"], 1,
                "sb", "rg", "vss", "vss", "triode"),
         _like(unit_p, "pn", 1, "vbnc", "vc1m", "vdd", "vdd"),
@@ -498,9 +501,9 @@ def size(table, targets, reference_scale=None, reference_currents=None, referenc
         raise SizingError(f"no range device reaches {targets.gm_high * 1e6:g} uS at ss with vtune at "
                           f"{targets.tune_max:g} V (the pair allows {ss_gm(50.0) * 1e6:.1f} uS)") from None
     _with_range(sizing, range_squares)
-    mr = ota_cell.device("mr")
-    notes.append(f"range device {mr.w:.2f} um / {mr.l:.2f} um for {targets.gm_high * 1e6:g} uS at ss and vtune "
-                 f"{targets.tune_max:g} V")
+    mr = ota_cell.device(RANGE_HALVES[0])
+    notes.append(f"range device two halves of {mr.w:.2f} um / {mr.l:.2f} um in series for "
+                 f"{targets.gm_high * 1e6:g} uS at ss and vtune {targets.tune_max:g} V")
 
     # tuning law: gm over vtune through the converter, and the tuned point at tt
     vtune_tuned = _solve(lambda v: cell_gm(table, sizing, "tt", v) - targets.gm, 0.0, targets.tune_max + 0.3)
@@ -522,11 +525,35 @@ def size(table, targets, reference_scale=None, reference_currents=None, referenc
 
 
 def _with_range(sizing, squares):
-    """Set the range device's width for the given squares at its length; True for use in expressions"""
-    device = sizing.ota.device("mr")
-    device.w = round(max(MIN_WIDTH, squares * device.l) / GRID) * GRID
-    device.w = round(device.w, 2)
+    """Set the width of the range device's two halves, in series, for the given squares of the whole at their
+    length; True for use in expressions"""
+    for name in RANGE_HALVES:
+        device = sizing.ota.device(name)
+        width = max(MIN_WIDTH, 2 * squares * device.l)
+        device.m = math.ceil(width / MAX_FINGER - 1e-9)
+        device.w = round(round(width / device.m / GRID) * GRID, 2)
     return True
+
+
+def range_device_squares(ota):
+    """Squares of the range device's two halves in series"""
+    return 1 / sum(1 / ota.device(name).squares for name in RANGE_HALVES)
+
+
+def range_diode_current(converter):
+    """Current of the range gate's diode, a copy of the converter's at RANGE_SOURCE_FINGERS of its fingers"""
+    return converter * RANGE_SOURCE_FINGERS / CONVERTER_FINGERS
+
+
+def _diode_floor(converter):
+    """The range diode's current with the 1 fA floor of the diode equation, for both its Vgs and the pair's
+    current, so that the two stay consistent while the converter is off"""
+    return max(range_diode_current(converter), 1e-15)
+
+
+def pair_current(tail, converter):
+    """Current of each side of the pair: the range diode's current enters the sources, half into each tail"""
+    return tail - _diode_floor(converter) / 2
 
 
 # operating point by the equations
@@ -587,12 +614,16 @@ def levels(table, sizing, corner, converter):
                                                  + v, 0.0, v) - unit, 1e-3, 0.8)
     vbpc = vdd - drop_p - m["cascode_p"].vgs(unit, cascode_p.squares, vsb=drop_p)
 
-    # vc2: the range diode on the source replica
-    diode = bias.device("md")
-    vc2 = source + m["range_diode"].vgs_diode(max(converter, 1e-15), diode.squares, vsb=source)
-    vc2 = min(vc2, vdd - VC2_HEADROOM)
+    # the range gate: each cell's diode on the midpoint of its range device, which sits at the pair's sources;
+    # vc2 is the converter's mirror diode that feeds it
+    diode = ota.device("mrd")
+    rgate = source + m["range_diode"].vgs_diode(_diode_floor(converter), diode.squares,
+                                                vsb=source)
+    rgate = min(rgate, vdd - VC2_HEADROOM)
+    mirror = bias.device("pc")
+    vc2 = vdd - m["mirror_p"].vgs(max(converter, 1e-15), mirror.squares)
     return {"vcm": vcm, "source": source, "sb": drop, "t": t, "vbnc": vbnc, "vbpc": vbpc, "pr": vdd - drop_p,
-            "vc2": vc2, "unit": unit, "gate": gate}
+            "vc2": vc2, "rgate": rgate, "unit": unit, "gate": gate}
 
 
 def window(table, sizing, corner, nodes):
@@ -616,11 +647,13 @@ def cell_gm(table, sizing, corner, vtune):
     m = _models(table, corner)
     converter = converter_current(table, sizing, corner, vtune)
     nodes = levels(table, sizing, corner, converter)
-    tail = TAIL_FINGERS * nodes["unit"]
+    current = pair_current(TAIL_FINGERS * nodes["unit"], converter)
     pair = sizing.ota.device("m1")
-    gm1 = m["pair"].gm(tail, pair.squares)
+    gm1 = m["pair"].gm(current, pair.squares)
     source = nodes["source"]
-    resistance = m["range"].triode_resistance(sizing.ota.device("mr").squares, nodes["vc2"], source)
+    # the two halves in series, each from the midpoint, which sits at the sources' common mode
+    resistance = sum(m["range"].triode_resistance(sizing.ota.device(name).squares, nodes["rgate"], source)
+                     for name in RANGE_HALVES)
     # the sources move, so the body effect adds gmb to each side's gm1 across the range device
     return 1 / (2 / gm1 + m["pair"].p["n"] * resistance)
 
@@ -639,7 +672,9 @@ def predict(table, sizing, corner="tt", vtune=None):
     reference = sizing.reference_current[corner]
     vcm = nodes["vcm"]
     tail = TAIL_FINGERS * unit
-    finger = tail / PAIR_FINGERS
+    diode = range_diode_current(converter)
+    pair = pair_current(tail, converter)
+    finger = pair / PAIR_FINGERS
     sq = {d.name: d.squares / d.m for d in ota.devices + bias.devices}
 
     def below(model, current, squares, top):
@@ -649,12 +684,14 @@ def predict(table, sizing, corner="tt", vtune=None):
         return _solve(lambda vs: vs - model.vgs(current, squares, vsb=vdd - vs) - bottom, bottom, vdd + 0.5)
 
     v = {"vdd": vdd, "vss": 0.0, "vcm": vcm, "inp": vcm, "inn": vcm, "outp": vcm, "outn": vcm,
-         "vtune": vtune, "vbnc": nodes["vbnc"], "vbpc": nodes["vbpc"], "vc2": nodes["vc2"]}
+         "vtune": vtune, "vbnc": nodes["vbnc"], "vbpc": nodes["vbpc"], "vc2": nodes["vc2"],
+         "rgate": nodes["rgate"]}
     v["vc1"] = m["unit_n"].vgs(unit, sq["m3a"])
     v["sp"] = v["sn"] = below(m["pair"], finger, sq["m1"], vcm)
-    v["d1n"] = v["d1p"] = below(m["cascode_n"], tail / CASCODE_FINGERS, sq["m6a"], v["vbnc"])
-    v["pn"] = v["pp"] = above(m["cascode_p"], unit, sq["m5a"], v["vbpc"])
-    v["vcmp"] = vdd - m["unit_p"].vgs(unit, sq["m4a"])
+    v["smid"] = v["sp"]
+    v["d1n"] = v["d1p"] = below(m["cascode_n"], pair / CASCODE_FINGERS, sq["m6a"], v["vbnc"])
+    v["pn"] = v["pp"] = above(m["cascode_p"], pair / TAIL_FINGERS, sq["m5a"], v["vbpc"])
+    v["vcmp"] = vdd - m["unit_p"].vgs(pair / TAIL_FINGERS, sq["m4a"])
     v["k1"] = v["k2"] = above(m["cascode_p"], unit / 2, sq["m11c"], v["vbpc"])
     v["vcms"] = vdd - m["unit_p"].vgs(unit / 2, sq["m12"])
     v["tc1"] = v["tc2"] = below(m["cmfb"], unit / 2, sq["m8a"], vcm)
@@ -663,25 +700,28 @@ def predict(table, sizing, corner="tt", vtune=None):
     v["rg"] = nodes["gate"]
     v["vc1m"] = vdd - m["unit_p"].vgs(unit, sq["pm"])
     v["sb"] = nodes["sb"]
-    v["srep"] = v["sw"] = nodes["source"]
+    v["sw"] = nodes["source"]
     v["t"] = nodes["t"]
     v["pr"] = nodes["pr"]
 
     # device currents by role in the circuit
-    currents = {"m1": tail, "m2": tail, "m3a": tail, "m3b": tail, "m6a": tail, "m6b": tail, "m5a": tail,
-                "m5b": tail, "m4a": tail, "m4b": tail, "m8a": unit / 2, "m8b": unit / 2, "m9a": unit / 2,
+    currents = {"m1": pair, "m2": pair, "m3a": tail, "m3b": tail, "m6a": pair, "m6b": pair, "m5a": pair,
+                "m5b": pair, "m4a": pair, "m4b": pair, "m8a": unit / 2, "m8b": unit / 2, "m9a": unit / 2,
                 "m9b": unit / 2, "m10a": unit, "m10b": unit, "m11": unit, "m11c": unit, "m12": unit,
                 "m12c": unit, "p1": reference, "p2": reference, "p3": reference, "n1": reference,
                 "n2": reference, "pf": reference * FLOOR_FINGERS / REFERENCE_FINGERS,
                 "nc1": unit, "nm": unit, "pm": unit, "pv": 2 * reference * FLOOR_FINGERS / REFERENCE_FINGERS,
                 "m1v": 2 * reference * FLOOR_FINGERS / REFERENCE_FINGERS, "pn": unit,
                 "m6v": unit, "mt": unit, "nvb": unit, "m5r": unit}
+    # the range gate's diode and its source carry current only once the converter does
+    if diode > 0:
+        currents.update({"mrd": diode, "mrp": diode})
     families = {"m1": "pair", "m2": "pair", "m6a": "cascode_n", "m6b": "cascode_n", "m5a": "cascode_p",
                 "m5b": "cascode_p", "m11c": "cascode_p", "m12c": "cascode_p", "m5r": "cascode_p",
                 "m8a": "cmfb", "m8b": "cmfb", "m9a": "cmfb", "m9b": "cmfb", "p1": "reference_p",
                 "p2": "reference_p", "p3": "reference_p", "pf": "reference_p", "n1": "reference_n",
                 "n2": "reference_n", "g1": "resistor", "m1v": "pair", "m6v": "cascode_n", "mt": "level",
-                "pv": "reference_p"}
+                "pv": "reference_p", "mrd": "range_diode", "mrp": "mirror_p"}
     rows = []
     for cell in (ota, bias):
         for device in cell.devices:

@@ -36,11 +36,11 @@ def substitute(text, pattern, replacement, count):
 
 
 def hold_through_capacitors(body):
-    """Each output held at vcm through 1 F, so that it floats at DC"""
-    return substitute(body, r"^(vo\w+) (o\w+) cmb 0$", r"c\1 \2 \1_cap 1\n\1 \1_cap cmb 0", 4)
+    """Each held output (xa's, xb's and xc's) held at vcm through 1 F, so that it floats at DC"""
+    return substitute(body, r"^(vo\w+) (o\w+) cmb 0$", r"c\1 \2 \1_cap 1\n\1 \1_cap cmb 0", 6)
 
 
-def bench(root, folder, cell_a="", cell_b="", change=None, required=FIGURES, **parameters):
+def bench(root, folder, cell_a="", cell_b="", change=None, required=FIGURES, cell_c="", cell_d="", **parameters):
     """The bench deck on the stand-in cells, with the values that signoff would supply"""
     standin = (root / "tests" / "cases" / "mismatch_standin.sp").read_text()
     for name, value in parameters.items():
@@ -48,9 +48,12 @@ def bench(root, folder, cell_a="", cell_b="", change=None, required=FIGURES, **p
     deck = (root / "benches" / "mismatch.sp").read_text()
     title, body = deck.split("\n", 1)
     body = body.replace("{vdd}", "1.8").replace("{vtune}", "0.875").replace("{gm_target}", "50e-6")
+    body = body.replace("{1 / gm_target}", "{1 / 50e-6}")
     # give each cell its own stand-in parameters
     body = substitute(body, r"^(xa .* gm_ota)$", rf"\1 {cell_a}", 1)
     body = substitute(body, r"^(xb .* gm_ota)$", rf"\1 {cell_b}", 1)
+    body = substitute(body, r"^(xc .* gm_ota)$", rf"\1 {cell_c}", 1)
+    body = substitute(body, r"^(xd .* gm_ota)$", rf"\1 {cell_d}", 1)
     if change:
         body = change(body)
     (folder / "bench.sp").write_text(f"{title}\n{standin.split(chr(10), 1)[1]}\n{body}")
@@ -94,6 +97,39 @@ def test_floating_outputs_leave_the_mode(root, tmp_path):
                   offset_current=1e-6)
     print(f"1 uA offset in each cell, outputs through 1 F: figures {sorted(found)}")
     assert "gm_ratio" not in found
+
+
+# cascade: xc driven from xd's outputs
+@pytest.mark.parametrize("cell_a, cell_c, hand", [("", "skew=0.02", 1.02), ("skew=0.02", "", 1 / 1.02)])
+def test_planted_cascade_difference_is_the_cascade_ratio(root, tmp_path, cell_a, cell_c, hand):
+    found = bench(root, tmp_path, cell_a, cell_c=cell_c, required=FIGURES + ("gm_ratio_cascade",))
+    print(f"cell a '{cell_a}', cell c '{cell_c}': bench {found['gm_ratio_cascade']:.6f}, hand {hand:.6f}")
+    assert found["gm_ratio_cascade"] == pytest.approx(hand, rel=1e-5)
+
+
+def test_driving_cell_gm_leaves_the_cascade_ratio(root, tmp_path):
+    # xc's gm is read against its own input, so a skew of the driving cell xd moves its input, not the ratio
+    found = bench(root, tmp_path, cell_d="skew=0.3", required=FIGURES + ("gm_ratio_cascade",))
+    print(f"cell d 'skew=0.3': cascade ratio {found['gm_ratio_cascade']:.6f}")
+    assert found["gm_ratio_cascade"] == pytest.approx(1, rel=1e-5)
+
+
+@pytest.mark.parametrize("current", [10e-9, -10e-9])
+def test_cascade_offset_is_the_driving_cell_common_mode(root, tmp_path, current):
+    # the current into each of xd's outputs flows to vcm through its 1 MOhm common-mode resistor; the
+    # differential load carries none of it
+    found = bench(root, tmp_path, cell_d=f"cm_current={current!r}", required=FIGURES + ("cascade_cm_offset_mv",))
+    hand = current * 1e6 * 1e3
+    print(f"{current * 1e9:+g} nA into each of xd's outputs: bench {found['cascade_cm_offset_mv']:.6f} mV, "
+          f"hand {hand:+.6f} mV")
+    assert found["cascade_cm_offset_mv"] == pytest.approx(hand, rel=1e-4)
+
+
+@pytest.mark.parametrize("cell_c", ["skew=9", "skew=-0.9"])
+def test_cascade_cell_far_from_target_prints_no_ratio(root, tmp_path, cell_c):
+    found = bench(root, tmp_path, cell_c=cell_c, required=("i_unit_ua",))
+    print(f"cell c '{cell_c}': figures {sorted(found)}")
+    assert "gm_ratio" not in found and "gm_ratio_cascade" not in found
 
 
 # mode check

@@ -144,3 +144,40 @@ def test_mim_capacitor_is_not_read_as_a_transistor(saturation):
     netlist = NETLIST.replace(".ends gm_ota", "X6 fp vcmp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92\n"
                                                "xcca fn vcmp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92\n.ends gm_ota")
     assert set(saturation.devices_meant_saturated(netlist)) == {"x0", "x1", "x5"}
+
+
+SPLIT = EXTRACTED.replace("X6 sn vc2 sp vss sky130_fd_pr__nfet_01v8 w=5.1 l=1.7\n", """\
+X6 sp rgate smid vss sky130_fd_pr__nfet_01v8 w=10.4 l=1
+X10 sn rgate smid vss sky130_fd_pr__nfet_01v8 w=10.4 l=1
+X11 rgate rgate smid vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
+X12 rgate vc2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+""")
+SPLIT_KEPT = {"x0", "x1", "x2", "x3", "x4", "x5", "x7", "x11", "x12"}
+
+
+def test_range_device_in_two_halves_is_left_out_and_its_gate_diode_kept(saturation):
+    kept = saturation.devices_meant_saturated(SPLIT)
+    print(f"kept {sorted(kept)}")
+    assert set(kept) == SPLIT_KEPT
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_split_range_device_in_either_order_and_its_diode_margin(saturation, order):
+    netlist = SPLIT.replace("X6 sp rgate smid", "X6 smid rgate sp") if order else SPLIT
+    margins = {name: (0.5, 0.1) for name in SPLIT_KEPT}
+    text = log([dict(margins, x6=(0.01, 0.2), x10=(0.01, 0.2), x11=(0.3, 0.26))])
+    margin, _, device = saturation.worst_margin(text, netlist)
+    print(f"least margin {margin * 1e3:.0f} mV at {device}")
+    assert margin == pytest.approx(0.04) and device == "x11"
+
+
+@pytest.mark.parametrize("netlist", [
+    # the halves on different gates are two devices, each with one end on the pair
+    SPLIT.replace("X10 sn rgate smid", "X10 sn vc1 smid"),
+    # a chain through a port is not a range device: the tails on vss
+    SPLIT.replace("smid", "vss"),
+])
+def test_chain_on_two_gates_or_through_a_port_is_kept(saturation, netlist):
+    kept = saturation.devices_meant_saturated(netlist)
+    print(f"kept {sorted(kept)}")
+    assert {"x6", "x10"} <= set(kept)

@@ -12,7 +12,7 @@ from rotaxa.spec import read_document
 
 # a generous allowance for gm_bias, in tail units at the ceiling
 BIAS_UNITS = 40
-UNIT_N = ("m3a", "m3b", "m10a", "m10b", "nc1", "nm", "n3r", "ncs", "ncs2", "ncb", "nvb")
+UNIT_N = ("m3a", "m3b", "m10a", "m10b", "nc1", "nm", "ncb", "nvb")
 UNIT_P = ("m4a", "m4b", "m5a", "m5b", "m11", "m11c", "m12", "m12c", "pm", "pn", "m5r")
 REFERENCE_P = ("p1", "p2", "p3", "pf", "pv")
 FAKE_SHARES = {"tt": 0.9, "ss": 0.85, "ff": 0.97, "ss_cold": 1.0, "ff_hot": 0.8}
@@ -55,7 +55,9 @@ def test_sizing_keeps_the_filter_budget(sized, targets):
 
 
 def test_degenerated_pair_gm_by_hand(sized, table, targets):
-    # gm = 1 / (2 / gm1 + n R) with R the range device at the tuned vtune
+    # gm = 1 / (2 / gm1 + n R) with R the range device's two halves in series, each from the midpoint at the
+    # sources' level with its gate on the range diode, and each side of the pair at its tail less half the diode's
+    # current, which is half the converter's (4 of its 8 fingers)
     vtune = sized.vtune_tuned
     converter = sizing.converter_current(table, sized, "tt", vtune)
     nodes = sizing.levels(table, sized, "tt", converter)
@@ -63,11 +65,14 @@ def test_degenerated_pair_gm_by_hand(sized, table, targets):
     resistor = sizing.Model(table, "nfet_01v8", "tt", sizing.LENGTHS["range"])
     tail = sizing.TAIL_FINGERS * sizing.tail_unit(sized.reference_current["tt"], converter)
     assert tail == pytest.approx(sizing.TAIL_FINGERS * nodes["unit"], rel=1e-12)
-    gm1 = pair.gm(tail, sized.ota.device("m1").squares)
-    resistance = resistor.triode_resistance(sized.ota.device("mr").squares, nodes["vc2"], nodes["source"])
+    diode = converter * 4 / 8
+    gm1 = pair.gm(tail - diode / 2, sized.ota.device("m1").squares)
+    halves = [sized.ota.device(name) for name in ("mra", "mrb")]
+    assert [(d.s, d.g, d.d) for d in halves] == [("smid", "rgate", "sp"), ("sn", "rgate", "smid")]
+    resistance = sum(resistor.triode_resistance(d.squares, nodes["rgate"], nodes["source"]) for d in halves)
     gm = 1 / (2 / gm1 + pair.p["n"] * resistance)
-    print(f"vtune {vtune:.3f} V: tail {tail * 1e6:.2f} uA, gm1 {gm1 * 1e6:.1f} uS, R {resistance / 1e3:.2f} kOhm, "
-          f"n {pair.p['n']:.3f}, gm {gm * 1e6:.3f} uS")
+    print(f"vtune {vtune:.3f} V: tail {tail * 1e6:.2f} uA, diode {diode * 1e6:.2f} uA, gm1 {gm1 * 1e6:.1f} uS, "
+          f"R {resistance / 1e3:.2f} kOhm, n {pair.p['n']:.3f}, gm {gm * 1e6:.3f} uS")
     assert gm == pytest.approx(sizing.cell_gm(table, sized, "tt", vtune), rel=1e-3)
     assert gm == pytest.approx(targets.gm, rel=1e-3)
 
@@ -88,7 +93,10 @@ def test_cell_gm_rises_with_vtune(sized, table, corner):
     grid = [round(0.05 * k, 2) for k in range(43)]
     gm = [sizing.cell_gm(table, sized, corner, v) for v in grid]
     print(f"{corner}: " + ", ".join(f"{v:.2f} V {g * 1e6:.2f} uS" for v, g in zip(grid, gm)))
-    drops = [(grid[k], grid[k + 1]) for k in range(len(grid) - 1) if gm[k + 1] < gm[k]]
+    # the levels are solved to 1e-9 V, so gm is resolved to about 1e-8 of itself: a fall within 1e-7 of gm is below
+    # the model's resolution (at ff the model's gm falls by 6e-13 of itself between 0.10 and 0.15 V, where the
+    # converter carries femtoamps and its boost lifts the tails)
+    drops = [(grid[k], grid[k + 1]) for k in range(len(grid) - 1) if gm[k + 1] < gm[k] * (1 - 1e-7)]
     print(f"{corner}: gm falls between " + (", ".join(f"{a:.2f} and {b:.2f} V" for a, b in drops) or "no points"))
     assert not drops
     assert gm[-1] > gm[0]
@@ -112,12 +120,12 @@ def test_strong_inversion_vgs_by_hand(table):
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_diode_vgs_rises_between_its_two_forms(sized, table, corner):
     model = sizing.Model(table, "nfet_01v8", corner, sizing.LENGTHS["range_diode"])
-    squares = sized.bias.device("md").squares
+    squares = sized.ota.device("mrd").squares
     currents = [1e-12 * 10 ** (k / 10) for k in range(81)]
     diode = [model.vgs_diode(i, squares, vsb=0.2) for i in currents]
     weak = [model.vgs(i, squares, vsb=0.2) for i in currents]
     strong = [model.vgs_strong(i, squares, vsb=0.2) for i in currents]
-    print(f"{corner}: md vgs {diode[0]:.3f} V at 1 pA, {diode[40]:.3f} V at 10 nA, {diode[-1]:.3f} V at 100 uA")
+    print(f"{corner}: mrd vgs {diode[0]:.3f} V at 1 pA, {diode[40]:.3f} V at 10 nA, {diode[-1]:.3f} V at 100 uA")
     assert all(b > a for a, b in zip(diode, diode[1:]))
     assert all(min(w, s) <= d <= max(w, s) for d, w, s in zip(diode, weak, strong))
 
@@ -182,8 +190,8 @@ def test_saturated_device_out_of_region_fails(sized, vds, held):
 
 
 def test_triode_device_in_saturation_fails(sized):
-    rows = cells.compare(sized, [], {("gm_ota", "mr"): _simulated(1e-6, vds=0.3, vdsat=0.1)})
-    print(f"mr at vds 0.3 V over vdsat 0.1 V: region held {rows[0]['region_ok']}")
+    rows = cells.compare(sized, [], {("gm_ota", "mra"): _simulated(1e-6, vds=0.3, vdsat=0.1)})
+    print(f"mra at vds 0.3 V over vdsat 0.1 V: region held {rows[0]['region_ok']}")
     assert rows[0]["region_ok"] is False
 
 

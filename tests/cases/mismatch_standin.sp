@@ -6,7 +6,7 @@
 .param unit_current = 1.5e-6
 .param boost_slope = 1e-6
 
-.subckt gm_ota inp inn outp outn vc1 vc2 vcm vbnc vbpc vdd vss skew=0 pole_time=0 imbalance=0
+.subckt gm_ota inp inn outp outn vc1 vc2 vcm vbnc vbpc vdd vss skew=0 pole_time=0 imbalance=0 cm_current=0
 * input pole
 * With the 1 ohm resistor, pole_time is the time constant, 1 / (2 pi fp) for a pole at fp.
 ein drive vss inp inn 1
@@ -24,6 +24,10 @@ rout outp outn {output_resistance}
 
 * offset current, out of outp and into outn
 ioffset outn outp {offset_current}
+
+* common-mode offset current, into both outputs
+icmp vss outp {cm_current}
+icmn vss outn {cm_current}
 
 * common mode
 rcmp outp vcm {common_mode_resistance}

@@ -4,11 +4,13 @@ gm_ota is the filter's transconductor and gm_bias turns the one tuning control, 
 
 ## gm_ota
 
-gm_ota is a telescopic cascode. The NMOS input pair sits on a split tail, one current sink under each source, and the range device, an NMOS in triode between the two sources, degenerates the pair:
+gm_ota is a telescopic cascode. The NMOS input pair sits on a split tail, one current sink under each source, and the range device, NMOS in triode between the two sources, degenerates the pair:
 
 gm = 1 / (2 / gm1 + n R)
 
 where gm1 is one input device's transconductance, R the range device's resistance and n the pair's slope factor, which counts the body effect of the moving sources. NMOS cascodes over the pair and PMOS cascodes over PMOS current sources form the output. A differential-difference CMFB (two NMOS pairs comparing outp and outn with vcm) drives the PMOS sources through a cascoded PMOS diode, so the output common mode follows vcm. A PMOS capacitor from each source of the pair to vdd adds phase lead against the lag of the cascode nodes.
+
+The range device is two equal halves in series, mra from sp to smid and mrb from smid to sn, three fingers of 3.56 um / 1 um each. Their gate, rgate, is a diode (mrd, 1.68 um / 16 um) whose source is the midpoint smid, fed by mrp, a copy of the tuning converter's PMOS mirror with half its fingers, so the diode carries half the converter's current and vc2, the mirror's gate, is the cell's range control. The midpoint sits at the pair's source common mode, so the range device's overdrive is the diode's and follows the converter's current, not the input common mode (the input common mode below). The diode's current enters the sources and leaves through the two tails, so each side of the pair carries its tail less a quarter of the converter's current, and the cell's current is unchanged.
 
 The pair's current is also the output current, so a cell of 33 uA carries 14 to 16 uA in each side of the pair. The folded cascode of the first design needed the same current twice, once in the pair and once in the output branch, and reached only 10 uA a side within the 40 uA row, which left its linearity at 11.6% at tt and its folding nodes lagging by up to 0.9 degrees. Because every input sits at the output common mode of another cell, the telescopic stack fits between the rails as long as the input device's gate-source voltage exceeds its own and the cascode's saturation voltages and the swing, which holds at every corner.
 
@@ -32,12 +34,20 @@ On the extracted gm_ota_cmfb (`signoff run signoff/lpf5.toml`, 2026-12-24) the l
 
 The unity-gain crossings lie between 145 MHz (node 1 at ss) and 302 MHz (one cell at ff). On the schematic cells one cell reads 57.9 degrees at tt.
 
+### Input common mode
+
+Every cell's input is another cell's output, and an output's common mode carries its cell's CMFB offset, 5 to 20.5 mV in ten mismatch samples of the schematic filter at tt. Before the range gate moved into the cell, vc2 from gm_bias gated a single range device directly; the pair's sources follow the input common mode at about 0.81 V/V, and with only about 0.13 V of overdrive the range device's resistance, and so gm, moved by -0.436, -0.186 and -0.790% per mV of input common mode at tt, ss and ff (the schematic cells of commit 5559faf at their tuned point: `signoff sim signoff/lpf5.toml ota --corner CORNER --schematic` in a checkout of that commit with today's ota bench, which prints the slope). With the gate one diode above the sensed source common mode, the ota bench reads +0.0052, +0.0019 and +0.0033% per mV at tt, ss and ff on the extracted cell (row gm_cm_slope, at most 0.1% per mV, `signoff run signoff/lpf5.toml`).
+
+The ota bench moves both inputs 10 mV above and then below vcm at the tuned vtune, in one run, and divides the change of gm by gm and by 20 mV. As a second calculation, the probe deck benches/probes/cm_slope.sp holds the outputs at vcm with sources, applies the input common mode as its own operating point, and runs op and AC once for each: `signoff sim signoff/probes.toml cm_slope --corner tt --at vt=0.745093 --at dcm=-0.01,0,0.01` on the extracted cells reads gm 657.3 ppm below 50 uS at vcm - 10 mV, 144.37 ppm below at vcm and 375.86 ppm above at vcm + 10 mV, so the slope is (375.86 + 657.3) ppm / 0.99986 / 20 mV = +0.00517% per mV, against the bench's +0.00517% per mV at tt.
+
+The mismatch deck's cascade case drives one cell's inputs from another cell's outputs, loaded differentially by 1/gm_target, so that the first cell's CMFB offset reaches the second cell's gm (row gm_mismatch_cascade, at the same limit as gm_mismatch).
+
 | Port | Direction | Description |
 |---|---|---|
 | inp, inn | input | differential input, common mode vcm |
 | outp, outn | output | differential output current; i = gm (vinp - vinn) leaves outp and enters outn |
 | vc1 | input | gate of the tail, CMFB tail and bias mirror devices |
-| vc2 | input | gate of the range device |
+| vc2 | input | gate of the range gate's PMOS source, mrp: the tuning converter's mirror diode in gm_bias |
 | vcm | input | common-mode reference of the CMFB |
 | vbnc | input | gate of the NMOS cascodes |
 | vbpc | input | gate of the PMOS cascodes |
@@ -50,18 +60,19 @@ A weak-inversion beta multiplier sets the reference current. Its resistor is an 
 vtune drives the tuning converter, a long NMOS whose current rises with vtune and is limited by a copy of three reference currents. The converter current sets both controls of the cell:
 
 - vc1, the tail bias, is a diode fed by a floor of one reference current plus a twelfth of the converter current, so the tail current is clamped between a floor and a ceiling a quarter above it.
-- vc2 is the gate of a diode-connected replica of the range device that carries the converter current on a replica of the pair's source. The range device's overdrive then follows the converter current and not its own threshold, which keeps the tuning law gentle at the tuned point.
-- vc2g, the range control of the filter's input transconductor G_in, comes from a second converter driven by vgain, built like the first, so that vc2g equals vc2 when vgain equals vtune. Its mismatch is not corrected by the replica tuning, so it sets G_in's gm against the other cells' and with it the passband gain. The probe bench gain_spread (benches/probes/gain_spread.sp: two gm_ota on one gm_bias, one on vc2g and one on vc2, vgain = vtune) reads the gm ratio of the two:
+- vc2 is the gate of the converter's own PMOS mirror diode (pc, eight fingers of 4 um / 4 um), which each cell copies at half its fingers into its range gate's diode (gm_ota above). Before the range gate moved into the cell, vc2 was the gate of a diode-connected replica of the range device on a replica of the pair's source in gm_bias, and one vc2 served every cell; that replica stage (md, m1r, n3r, pcs, ncs, ncs2 and their copies for vc2g) is gone, and gm_bias shrank with it.
+- vc2g, the range control of the filter's input transconductor G_in, is the mirror diode of a second converter driven by vgain, built like the first, so that vc2g equals vc2 when vgain equals vtune. The two converters' mismatch is not corrected by the replica tuning, so it sets G_in's gm against the other cells' and with it the passband gain. The probe bench gain_spread (benches/probes/gain_spread.sp: two gm_ota on one gm_bias, one on vc2g and one on vc2, vgain = vtune) reads the gm ratio of the two. The first three rows were measured before the range gate moved into the cell, on the cells of commit 5559faf, where vc2g came from its own replica stage, and the four-times stage was that stage with every device in four parallel fingers:
 
 | Cells | Gain stage | Samples | gm ratio, one sigma | vc2g - vc2, one sigma | Command |
 |---|---|---|---|---|---|
-| extracted | single | 16 | 3.6% (0.889 to 1.053) | 9.7 mV | `signoff sim signoff/probes.toml gain_spread --corner tt --samples 16 --at vtune=0.72` |
-| schematic | single | 24 | 5.4% (0.868 to 1.082) | 12.4 mV | the same with `--schematic --samples 24` |
-| schematic | four times | 24 | 3.1% (0.931 to 1.062) | 7.3 mV | the same, with GAIN_STAGE_SCALE = 4 in rotaxa/sizing.py of a copy, after `make` |
+| extracted, replica stage | single | 16 | 3.6% (0.889 to 1.053) | 9.7 mV | `signoff sim signoff/probes.toml gain_spread --corner tt --samples 16 --at vtune=0.72` |
+| schematic, replica stage | single | 24 | 5.4% (0.868 to 1.082) | 12.4 mV | the same with `--schematic --samples 24` |
+| schematic, replica stage | four times | 24 | 3.1% (0.931 to 1.062) | 7.3 mV | the same, with the stage's scale at 4 in the sizing of a copy, after `make` |
+| extracted, range gate in the cell | single | 16 | 1.5% (0.973 to 1.034) | 1.5 mV | `signoff sim signoff/probes.toml gain_spread --corner tt --samples 16 --at vtune=0.745` (2026-12-25) |
 
-Of the spread, about 1.2% is the two cells' own mismatch: two cells on the same vc2 spread by 1.16% (`signoff sim signoff/probes.toml mismatch --corner tt --samples 16 --at vtune=0.72 --at gm_target=50e-6`, the extracted cells). The stage four times as large (every device of the mirror, the range-device replica and the pair-source replica in parallel fingers at the same current density) costs 7,079 um^2 more of gm_bias: 14,066 um^2 against 6,987 um^2, the figure gm_bias.area_um2 of `signoff run signoff/lpf5.toml --only lvs` in each checkout. The passband gain is a stretch row, so the single stage was kept (GAIN_STAGE_SCALE in rotaxa/sizing.py). Each sample's seed is its number, so the runs repeat.
+Of the spread on the replica stage, about 1.2% was the two cells' own mismatch: two cells on the same vc2 spread by 1.16% (`signoff sim signoff/probes.toml mismatch --corner tt --samples 16 --at vtune=0.72 --at gm_target=50e-6`, the extracted cells of commit 5559faf). The stage four times as large cost 7,079 um^2 more of gm_bias: 14,066 um^2 against 6,987 um^2, the figure gm_bias.area_um2 of `signoff run signoff/lpf5.toml --only lvs` in each checkout, and the single stage was kept because the passband gain is a stretch row. Each sample's seed is its number, so the runs repeat.
 
-vcm comes from a replica input finger over a triode device gated like the reference's resistor, both on the floor current, so vcm does not move with vtune and follows the pair's gate-source voltage. vbnc is a cascode replica over a wide diode over a replica of the pair's source, and vbpc a PMOS cascode diode over a narrow triode source in the wide-swing arrangement.
+vcm comes from a replica input finger over a triode device gated like the reference's resistor, both on the floor current, so vcm does not move with vtune and follows the pair's gate-source voltage. The replica finger is half a pair finger wide, which lifts vcm by about n Ut ln 2 over a full finger; that centres vcm between the two least margins, the tails at ff with vtune at 0 V, where the range device is off and the sources follow the input's swing, and the range gate's PMOS source at ss with vtune at 1.8 V (the saturation margins in the figures below). vbnc is a cascode replica over a wide diode over a replica of the pair's source, and vbpc a PMOS cascode diode over a narrow triode source in the wide-swing arrangement.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -81,30 +92,32 @@ The size step also computes the limits of the rows gm_tune_floor and gm_tune_cei
 
 ## Layout
 
-Both cells are drawn by Magic's device generators in rows, n-channel rows first, with the p-channel rows in one n-well. A p+ guard ring tied to vss surrounds each cell and an n+ ring tied to vdd surrounds the n-well. The input pair of gm_ota is common-centroid (ABBA) with a shorted dummy at each end, and every port is labelled on metal. The layout-rule script checks the rings and the pair order on the drawn cells. gm_ota takes 1,892 um^2 and gm_bias 6,987 um^2 (`signoff run signoff/lpf5.toml`), most of it the reference's long devices. The two compensation capacitors of gm_ota lie over its transistor rows on metal3 and metal4, mirrored about the cell's middle, with the vcmp join between them, so the cell keeps its size; gm_ota_cmfb is drawn from the same description with its own vcmpx net; gm_bias took 5,446 um^2 before its second converter for vgain.
+Both cells are drawn by Magic's device generators in rows, n-channel rows first, with the p-channel rows in one n-well. A p+ guard ring tied to vss surrounds each cell and an n+ ring tied to vdd surrounds the n-well. The input pair of gm_ota is common-centroid (ABBA) with a shorted dummy at each end, and every port is labelled on metal. The layout-rule script checks the rings and the pair order on the drawn cells. gm_ota takes 1,694 um^2 and gm_bias 6,400 um^2 (`signoff run signoff/lpf5.toml`, 2026-12-25), most of gm_bias the reference's long devices; before the range gate moved into the cell they took 1,809 um^2 and 6,987 um^2. The two compensation capacitors of gm_ota lie over its transistor rows on metal3 and metal4, mirrored about the cell's middle, with the vcmp join between them, so the cell keeps its size; gm_ota_cmfb is drawn from the same description with its own vcmpx net; gm_bias took 5,446 um^2 before its second converter for vgain.
 
 ## Figures
 
-Measured by the ota and mismatch benches on the extracted cells in `signoff run signoff/lpf5.toml`:
+Measured by the ota, mismatch and cmfb benches on the extracted cells in `signoff run signoff/lpf5.toml` on 2026-12-25:
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| vtune for 50 uS (V) | 0.713 | 0.801 | 0.685 | 0 to 1.8 at tt (ota_gm) |
-| gm at vtune 0 V (uS) | 1.48 | 1.09 | 2.05 | at most 32.33 (gm_tune_floor) |
-| gm at vtune 1.8 V (uS) | 93.9 | 74.8 | 119.0 | at least 66.50 (gm_tune_ceiling) |
-| Net phase error of gm at 2.5 MHz (deg) | 0.011 | 0.116 | 0.105 | at most 0.1 |
-| Differential output resistance (MOhm) | 39.0 | 36.8 | 36.1 | at least 10 |
-| Cell current, vtune 0 to 1.8 V (uA) | 33.2 | 32.0 | 37.0 | at most 40 |
-| Change of gm over 100 mV peak (%) | 8.35 | 9.95 | 5.63 | at most 2 |
+| vtune for 50 uS (V) | 0.745 | 0.836 | 0.711 | 0 to 1.8 at tt (ota_gm) |
+| gm at vtune 0 V (uS) | 0.974 | 0.725 | 1.390 | at most 32.33 (gm_tune_floor) |
+| gm at vtune 1.8 V (uS) | 92.1 | 73.0 | 117.2 | at least 66.50 (gm_tune_ceiling) |
+| Net phase error of gm at 2.5 MHz (deg) | 0.027 | 0.123 | 0.084 | at most 0.1 |
+| Differential output resistance (MOhm) | 45.7 | 36.9 | 43.4 | at least 10 |
+| Cell current, vtune 0 to 1.8 V (uA) | 33.2 | 32.0 | 36.9 | at most 40 |
+| Change of gm over 100 mV peak (%) | 8.54 | 8.67 | 16.18 | at most 2 |
 | gm monotonic over -0.3 to 2.1 V, in mode | yes | yes | yes | yes |
-| Least saturation margin with the swing (mV) | 42.6 | 59.8 | 33.2 | at least 50 at ss |
-| Least CMFB phase margin, the three cases of the cmfb bench (deg) | 66.2 | 66.0 | 66.5 | at least 45 (cmfb_phase_margin) |
-| Spread of the gm ratio of two cells, 30 samples | 1.15% | | | at most 1.41% at tt (gm_mismatch) |
-| Spread of the bias unit current, 30 samples | 2.08% | | | at most 3.3% at tt (bias_mismatch) |
+| Change of gm with the input common mode (% per mV) | +0.0052 | +0.0019 | +0.0033 | at most 0.1 (gm_cm_slope) |
+| Least saturation margin with the swing (mV) | 76.1 | 79.8 | 62.6 | at least 50 at every corner (gm_saturation_margin) |
+| Least CMFB phase margin, the three cases of the cmfb bench (deg) | 67.3 | 67.7 | 67.6 | at least 45 (cmfb_phase_margin) |
+| Spread of the gm ratio of two cells, 30 samples | 1.38% | | | at most 1.41% at tt (gm_mismatch) |
+| The same, one cell's inputs driven by the other's outputs | 1.21% | | | at most 1.41% at tt (gm_mismatch_cascade) |
+| Spread of the bias unit current, 30 samples | 2.14% | | | at most 3.3% at tt (bias_mismatch) |
 
-With the CMFB compensation the phase error and gm hardly moved: against the cell before it, the phase error reads 0.011, 0.116 and 0.105 degrees against 0.012, 0.117 and 0.104 at tt, ss and ff, and vtune for 50 uS, gm at both ends of the control range and the cell current read the same to three figures. The output resistance fell from 40.5, 38.3 and 37.1 MOhm to 39.0, 36.8 and 36.1 MOhm. The saturation margin at ss fell from 62.9 mV to 59.8 mV, where the CMFB tail is the least, because the sense pair's larger gate-source voltage leaves it less room; at tt and ff the least margin is elsewhere and reads 42.6 mV and 33.2 mV as before (the row asks for it at ss only).
+The CMFB margins are the least over vtune 0 V, 0.9 V and 1.8 V: one cell 67.3, 67.7 and 67.6 degrees at tt, ss and ff, node 1 78.9, 80.9 and 79.6, node 2 69.0, 69.5 and 69.3, with unity gain between 142 MHz (node 1 at ss) and 290 MHz (one cell at ff). With the range gate on vc2 from gm_bias (the run of 2026-12-24) the table read a phase error of 0.011, 0.116 and 0.105 degrees, a linearity of 8.35, 9.95 and 5.63%, an output resistance of 39.0, 36.8 and 36.1 MOhm, a saturation margin of 42.6, 59.8 and 33.2 mV and a gm spread of 1.15%; vtune for 50 uS, gm at both ends and the cell current moved by less than 0.1 V, 0.6 uS and 0.1 uA. The range gate's diode and its source add about 0.1 degree of lead at ss and the linearity at ff regressed (the attempts below).
 
-The mismatch deck measures two gm_ota on one gm_bias at vtune 0.71 V, the tuned point at tt, with both cells' outputs held at vcm by voltage sources. A cell whose outputs float at DC integrates its own offset current and rails, so floating outputs would measure the PMOS sources' mismatch instead of gm's.
+The mismatch deck measures two gm_ota on one gm_bias at vtune 0.71 V, near the tuned point at tt (0.745 V), with both cells' outputs held at vcm by voltage sources. A cell whose outputs float at DC integrates its own offset current and rails, so floating outputs would measure the PMOS sources' mismatch instead of gm's.
 
 The rows that are not met are listed in signoff/pending with these figures. The vtune sweep at the corners and crossings is in doc/vtune_sweep.md.
 
@@ -119,8 +132,10 @@ Phase error, signed (positive is a lead), on the extracted cell at the vtune tha
 | 3. Lead capacitors 0.42 um | -0.121 | -0.221 | -0.019 |
 | 4. Pair at an inversion coefficient of 0.7, for less gm1 and a smaller range resistance | -0.007 | -0.114 | +0.112 |
 | 5. Pair at an inversion coefficient of 1.0, lead capacitors 1.4 um | -0.010 | -0.111 | +0.109 |
+| 6. Range device in two halves with its gate one diode above their midpoint, the diode 1.68 um / 16 um on half the converter's current (kept; magnitude, the bench prints no sign) | 0.027 | 0.123 | 0.084 |
+| 7. The same with the halves at L 2 um (4.84 um / 2 um) | 0.124 | 0.025 | 0.295 |
 
-The design keeps an inversion coefficient of 0.7 with lead capacitors of 1.7 um. Splitting the output current at the pair's drains in the extracted netlist shows where the spread of 0.22 degrees between ss and ff comes from. The cascode nodes lag by 0.20, 0.18 and 0.16 degrees at ss, tt and ff, nearly the same everywhere. The pair's own part, the lead of the capacitance on its sources, is 0.19 degrees larger at ff than at ss. That lead grows with the square of the range device's resistance at the tuned point, 8.1 kOhm at ss and 11.3 kOhm at ff, and the resistance follows gm1, which in weak inversion is the tail current over the thermal voltage and so halves between cold ff and hot ss. A reference whose current rises with temperature would hold gm1, and the weak-inversion candidates that do so measured 9% of current mismatch, three times the bias_mismatch row.
+The design keeps an inversion coefficient of 0.7 with lead capacitors of 1.7 um, and the range gate of attempt 6, which the common-mode row needs (attempt 7 took the gm spread to 0.98% but the phase error at ff to 0.295 degrees). Splitting the output current at the pair's drains in the extracted netlist shows where the spread of 0.22 degrees between ss and ff comes from. The cascode nodes lag by 0.20, 0.18 and 0.16 degrees at ss, tt and ff, nearly the same everywhere. The pair's own part, the lead of the capacitance on its sources, is 0.19 degrees larger at ff than at ss. That lead grows with the square of the range device's resistance at the tuned point, 8.1 kOhm at ss and 11.3 kOhm at ff, and the resistance follows gm1, which in weak inversion is the tail current over the thermal voltage and so halves between cold ff and hot ss. A reference whose current rises with temperature would hold gm1, and the weak-inversion candidates that do so measured 9% of current mismatch, three times the bias_mismatch row.
 
 Change of gm over 100 mV peak, on the extracted cell:
 
@@ -130,5 +145,11 @@ Change of gm over 100 mV peak, on the extracted cell:
 | Telescopic cascode, pair at an inversion coefficient of 0.35 | 7.49 | 9.25 | 4.42 |
 | Pair at an inversion coefficient of 0.7 (kept) | 8.35 | 9.95 | 5.63 |
 | Pair at an inversion coefficient of 1.0 | 9.19 | 10.58 | 6.76 |
+| Range device in two halves, gate one diode above the midpoint (kept) | 8.54 | 8.67 | 16.18 |
+| The same with the range diode 0.42 um / 8 um (schematic cell) | | | 13.7 |
 
 At 100 mV and 50 uS the signal current is 5 uA, a third of each side's tail current, and the pair's compression is cancelled by the range device's expansion only near one resistance. A schematic run with ideal biases and 37 uA in the cell at every corner reached 1.2 to 3%. With the reference's spread of 1.12 from tt to ff, 37 uA at tt would put the cell above the 40 uA row at ff.
+
+The split range device costs linearity at ff. A triode device whose gate sits on a fixed vc2 expands its conductance as the differential signal moves its source and drain apart, which cancels part of the pair's compression; with the gate one diode above the midpoint, the midpoint itself moves by about -v^2 / (8 Vov) with the signal v, and each half compresses by about v^2 / (8 Vov^2), so the range device adds to the pair's compression instead. Where the range device carries most of the degeneration, at ff with its small overdrive, the change of gm rose from 5.63% to 16.18%. A narrower diode (0.42 um / 8 um, more overdrive on the halves) read 13.7% at ff on the schematic cell but left the range gate's PMOS source 65 mV out of saturation at ss, and was not kept.
+
+The range gate's mismatch: with the diode at 0.42 um / 4 um the spread of the gm ratio of two cells was 3.62% (the cascade case 3.42%); at 1.68 um / 16 um with its PMOS source at L 2 um 1.99% (1.33%); with the source at L 4 um, kept, 1.38% (1.21%); at L 8 um 1.25% (1.51%), but the saturation margin at ss fell to 35.8 mV. Each is the mismatch bench's 30 samples at tt on the extracted cells of that sizing.

@@ -40,7 +40,7 @@ build/netlist/lpf5.spice is written from the synthesis output (build/synth/lpf5/
 
 The replica integrator G_rep drives C_rep and shares the filter's bias. vtune is set so that the replica's unity-gain frequency equals the synthesis target, which puts the filter's -3 dB frequency at its synthesised value at every corner.
 
-The replica has no DC feedback of its own, and its DC gain is 500 or more. An input offset of 2 mV would therefore ask for 1 V of differential output, which rails the outputs and takes the CMFB out of its range. Whatever drives rep_inp and rep_inn must close slow DC feedback from each replica output to the opposite input and AC-couple the test signal. The benches take the feedback about vcm: a source of vcm plus half the output difference, through 1 GOhm, to each input, and 1 nF in series with each test source. Feedback taken from the outputs themselves would put the replica's inputs at its outputs' common mode, whose CMFB offset (10 to 20 mV under mismatch) moves its gm by about 0.5% a millivolt at tt, because the steep tuning law makes the cell's gm depend on its input common mode. The unity-gain frequency is measured from the replica's own input pins to its outputs, so the feedback does not change it.
+The replica has no DC feedback of its own, and its DC gain is 500 or more. An input offset of 2 mV would therefore ask for 1 V of differential output, which rails the outputs and takes the CMFB out of its range. Whatever drives rep_inp and rep_inn must close slow DC feedback from each replica output to the opposite input and AC-couple the test signal. The benches take the feedback about vcm: a source of vcm plus half the output difference, through 1 GOhm, to each input, and 1 nF in series with each test source. Feedback taken from the outputs themselves would put the replica's inputs at its outputs' common mode, whose CMFB offset (10 to 20 mV under mismatch) moved the cell's gm by about 0.44% a millivolt at tt before the range gate moved into the cell; the cell now moves by about 0.005% a millivolt (the transconductor description), and the feedback about vcm is kept. The unity-gain frequency is measured from the replica's own input pins to its outputs, so the feedback does not change it.
 
 ## Benches
 
@@ -49,41 +49,41 @@ All three decks simulate the whole filter and its replica in one ngspice run; th
 - **ac** (benches/ac.sp) reads the replica at -0.3 V and 2.1 V only to bracket its target, then bisects vtune in 14 steps on the replica's gain at the target frequency. At every step it checks that the replica's output common mode and the filter's output common mode lie within 50 mV of vcm (the replica's inputs are held at vcm by the feedback), and, where the replica's gain lies between 0.5 and 2 (the search's neighbourhood of its target), that the replica's differential output offset is within 100 mV and the filter's DC gain within 1 dB of -6.02 dB. Outside that band the cell's gm floor (about 1.5 uS below 0.35 V) leaves the filter out of its mode, which is not a fault of the search. At the tuned point it checks the same and that the replica reads unity within 1% at its target. It then sweeps the filter from 1 Hz to f_pass in 2,501 linear points (f_pass is the last point) and from f_stop to 100 MHz at 200 points per decade (f_stop is the first), and prints ripple_db (passband maximum less minimum), atten_db (passband maximum less the stopband maximum), idd_ma (the current of the one vdd source, which feeds every cell, the replica and gm_bias) and vtune_v. A search that does not bracket or leaves the mode prints none of them.
 - **tune** (benches/tune.sp) bisects vtune in 14 steps until the filter's gain at fc_target is 3.01 dB below its own DC gain, with the filter's common-mode and DC-gain checks at every step, and prints vtune_v. Where fc_target is not bracketed by -0.3 V and 2.1 V it prints no vtune_v, and prints the -3 dB frequency at vtune 0 V and 1.8 V as fc_at_0v_mhz and fc_at_1v8_mhz for the pending reason.
 - **cm and startup**, in the ac deck after its tuned point, so that they share its search. From the tuned operating point a transient of 1.1 us at most 0.25 ns a step steps 5 uA into each half of one node after another (nodes 1 to 4, the output and the replica's output, 150 ns apart, the first at 200 ns). benches/cm_transients.py reads the common modes that the deck writes and prints cm_hold_mv, the largest excursion of any node from its operating point before the first step (project row cm_hold, at most 5 mV), and cm_overshoot_pct for each node, the peak above the settled value as a share of the step (row cm_step, at most 20%). The settled value is the mean of a window's last 30 ns, which must hold within a tenth of the step, so a node that rings on or drifts gives no figure and the row fails. Then four transients of 30 us start the filter: a supply ramp over 10 us with every node at 0 V, and the supply already on with every node's two halves switched to vdd, to 0 V, and to opposite rails for 10 us and then released. For these the replica's bench feedback is made fast (1 kOhm and 1 pF in place of 1 GOhm and 1 nF), because with a 1 s time constant it holds the replica wherever a preset left it; the replica itself does not latch. startup_ok is 1 where, over the last microsecond of every case, every node's common mode lies within 50 mV of vcm and the supply current within 5% of the tuned operating point's (row startup). The supply current stands for the reference current, which an extracted netlist does not let a deck read.
-- **mc** (benches/mc.sp) is the ac bench's search and sweeps for one mismatch sample, and prints hold = 1 where ripple and attenuation both hold their limits ({ripple_max}, {atten_min}) and hold = 0 where either misses or the search fails. A test holds its search identical to the ac bench's.
+- **mc** (benches/mc.sp) is the ac bench's search and sweeps for one mismatch sample, and prints hold = 1 where ripple and attenuation both hold their limits ({ripple_max}, {atten_min}) and hold = 0 where either misses or the search fails, and, where the search holds its mode, the sample's ripple_db, atten_db and vtune_v. A test holds its search identical to the ac bench's.
 
 tests/test_filter_benches.py runs the three decks on a stand-in lpf5 of ideal cells (tests/cases/filter_standin.sp), whose gm is a known function of vtune: ripple and attenuation agree with the synthesis' ideal figures within 0.01 dB, vtune_v with the hand calculation of the stand-in's tuning law, and idd_ma with its known current, and there are cases just past each limit, an unbracketed target, a stand-in that leaves the mode, and a garbled netlist.
 
 ## Measured figures
 
-From `signoff run signoff/lpf5.toml` on 2026-12-24 with the CMFB compensation (8 cores), the schematic lpf5 with the schematics of gm_ota, gm_bias and lpf5_caps, the kit's MIM units at each corner's capacitor corner:
+From `signoff run signoff/lpf5.toml` on 2026-12-25 with the range gate on each cell's source common mode (8 cores), the schematic lpf5 with the schematics of gm_ota, gm_bias and lpf5_caps, the kit's MIM units at each corner's capacitor corner:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Ripple, DC to 2.5 MHz (dB) | 1.000 | 1.115 | 1.101 | at most 1.5 |
-| Attenuation from 3.75 MHz (dB) | 46.61 | 46.59 | 47.14 | at least 40 |
-| Supply current (mA) | 0.340 | 0.352 | 0.370 | at most 1.0 |
-| vtune for a 2.0 MHz cutoff (V) | 0.649 | 0.712 | 0.634 | 0 to 1.8 (tune_low) |
-| vtune for a 3.0 MHz cutoff (V) | 0.746 | 1.021 | 0.682 | 0 to 1.8 (tune_high) |
-| Tuned vtune of the ac bench (V) | 0.706 | 0.877 | 0.663 | |
-| Common-mode overshoot, node 1 (%) | 0.7 | 0.1 | 1.6 | at most 20 (cm_step) |
-| Common-mode overshoot, node 2 (%) | 8.1 | 2.8 | 10.5 | at most 20 |
-| Common-mode overshoot, node 3 (%) | 0.8 | 1.4 | 0.3 | at most 20 |
-| Common-mode overshoot, node 4 (%) | 9.3 | 3.9 | 11.7 | at most 20 |
+| Ripple, DC to 2.5 MHz (dB) | 0.987 | 1.130 | 1.079 | at most 1.5 |
+| Attenuation from 3.75 MHz (dB) | 46.38 | 46.52 | 46.34 | at least 40 |
+| Supply current (mA) | 0.339 | 0.346 | 0.368 | at most 1.0 |
+| vtune for a 2.0 MHz cutoff (V) | 0.684 | 0.753 | 0.661 | 0 to 1.8 (tune_low) |
+| vtune for a 3.0 MHz cutoff (V) | 0.775 | 1.044 | 0.707 | 0 to 1.8 (tune_high) |
+| Tuned vtune of the ac bench (V) | 0.738 | 0.905 | 0.690 | |
+| Common-mode overshoot, node 1 (%) | 1.0 | 0.2 | 1.9 | at most 20 (cm_step) |
+| Common-mode overshoot, node 2 (%) | 0.8 | 0.2 | 1.7 | at most 20 |
+| Common-mode overshoot, node 3 (%) | 0.8 | 1.3 | 0.3 | at most 20 |
+| Common-mode overshoot, node 4 (%) | 0.8 | 0.2 | 2.4 | at most 20 |
 | Common-mode overshoot, output (%) | 0.5 | 0.9 | 0.2 | at most 20 |
-| Common-mode overshoot, replica (%) | 0.3 | 0.0 | 0.7 | at most 20 |
-| Largest common-mode excursion from the operating point (mV) | 0.0002 | 0.0002 | 0.0002 | at most 5 (cm_hold) |
+| Common-mode overshoot, replica (%) | 0.3 | 0.0 | 0.8 | at most 20 |
+| Largest common-mode excursion from the operating point (mV) | 0.0001 | 0.0001 | 0.0001 | at most 5 (cm_hold) |
 | Start-up, all four cases | 1 | 1 | 1 | 1 (startup) |
-| Mismatch samples that hold, of 30 | 16 | not run | not run | at least 90% at tt |
+| Mismatch samples that hold, of 30 | 30 | not run | not run | at least 90% at tt |
 
-Every binding filter row is met on the schematic at every corner except the mismatch yield. Before the compensation the same run read 0.917, 1.067 and 1.001 dB of ripple and 50.10, 49.14 and 52.12 dB of attenuation at tt, ss and ff, and 19 samples held; those figures were read about an operating point that a transient leaves within 20 ns, and the synthesis then rounded to 144 units.
+Every binding filter row is met on the schematic at every corner. The 30 mismatch samples read 0.968 to 1.156 dB of ripple and at least 43.29 dB of attenuation, each tuned through the replica at 0.726 to 0.750 V; the mc bench prints these beside hold, because signoff takes a count that is the same in every sample for a sign that mismatch does not act. The day before, with the range device's gate on vc2 from gm_bias, the same run held 16 of 30 and read 1.000, 1.115 and 1.101 dB of ripple and 46.61, 46.59 and 47.14 dB of attenuation at tt, ss and ff, with common-mode overshoots up to 9.3% at tt and 11.7% at ff at node 4; before the CMFB compensation it read 0.917, 1.067 and 1.001 dB and 50.10, 49.14 and 52.12 dB, and 19 samples held, about an operating point that a transient leaves within 20 ns, and the synthesis then rounded to 144 units.
 
 In the start-up transients the supply ramp is the slowest case, because the reference starts slowly. At tt vcm is 0.60 V when the ramp ends at 10 us, the nodes fall to about 0.05 V at 15 us while the cells' bias comes up, and they follow vcm from 18 us on (0.84 V at 20 us, 0.89 V at 22 us) to 0.930 V, within 0.26 mV of it over the last microsecond before 30 us. The row's 20 us after the ramp is therefore held, but not by a wide margin in time. In the preset cases the nodes are within 5 mV of vcm 2 us after the release.
 
 Before the compensation, the ac deck of that day's earlier run was also rerun outside CI at each corner with the extracted gm_ota, gm_bias and lpf5_caps (build/signoff/lpf5/netlists/) in place of their schematics. It read 0.946, 1.201 and 1.007 dB of ripple, 50.78, 49.85 and 51.82 dB of attenuation, 0.343, 0.362 and 0.372 mA, and a tuned vtune of 0.725, 0.942 and 0.672 V at tt, ss and ff: the extracted cells' phase error at ss (0.117 degrees, against 0.1) raises the ripple there by 0.13 dB, still inside the 1.5 dB row. This study was not repeated on the compensated cells. These figures are a study, not the sign-off's: the filter itself is not laid out, so the wiring between its blocks is missing. The rows stay pending until the filter's layout exists. The specification asks for the mismatch yield at the typical corner only, so the mc bench was not run at ss and ff.
 
-With the compensation, 14 samples do not hold: three tune and read 1.59, 2.52 and 3.09 dB of ripple, and eleven are voided by the search's mode check, the filter's DC gain 1.3 to 3.6 dB away from -6.02 dB at a search step between 0.6 V and 0.75 V. The sense pairs' lower gain leaves larger common-mode offsets, which move each cell's gm through its input common-mode slope (the plan's matching of the signal path); the probe below was not rerun on the compensated cells. Before the compensation, of the 11 samples that did not hold, one tuned and read 3.57 dB of ripple and ten were voided by the search's mode check: the filter's DC gain lies 1.0 to 3.8 dB away from -6.02 dB at a search step between 0.6 V and 0.71 V. The probe bench mc_nodes (benches/probes/mc_nodes.sp: the mc bench's filter and replica feedback at a fixed vtune, with the nodes, vc2g and the DC gain printed) run on sample 17 at vtune 0.698 V (`signoff sim signoff/probes.toml mc_nodes --corner tt --schematic --samples 17 --at vtune=0.698`, its last sample) found the filter in its mode (every node's common mode within 11 mV of vcm, the replica's the furthest at 10.6 mV, and every node's differential offset within 12.3 mV) with a DC gain 1.73 dB low, and vc2g, which G_in's own range converter makes from vgain, 35.8 mV below vc2. So these samples fail on the passband gain that G_in's converter sets, which the bench's mode check counts against the search; whether they would hold on ripple and attenuation alone was not measured. The bench was kept as it is: a gain 1 dB or more off is outside the filter's intended operation. The candidates for the design are a larger vgain converter (four times the devices took the gm spread of a cell on vc2g against one on vc2 on the schematic cells from 5.4% to 3.1% for 7,079 um^2; the transconductor description, gm_bias, gives each run's command) and a vc2g derived from vc2 itself; neither was tried here. An earlier run whose replica feedback was taken from its own outputs held 10 of 30: there the replica's output common-mode offset moved its gm away from the filter's.
+With the range gate on each cell's source common mode, all 30 samples hold, while G_in still takes its range gate from vc2g. Before it, with the compensation, 14 samples did not hold: three tuned and read 1.59, 2.52 and 3.09 dB of ripple, and eleven were voided by the search's mode check, the filter's DC gain 1.3 to 3.6 dB away from -6.02 dB at a search step between 0.6 V and 0.75 V. Each cell's gm then moved by 0.44% a millivolt of its input common mode at tt, and every input is another cell's output with its CMFB offset (the plan's matching of the signal path); with the gate one diode above the source common mode the slope is 0.005% a millivolt (the transconductor description). Before the compensation, the probe bench mc_nodes (benches/probes/mc_nodes.sp: the mc bench's filter and replica feedback at a fixed vtune, with the nodes and the DC gain printed) run on sample 17 at vtune 0.698 V (`signoff sim signoff/probes.toml mc_nodes --corner tt --schematic --samples 17 --at vtune=0.698`, its last sample) found the filter in its mode (every node's common mode within 11 mV of vcm, every node's differential offset within 12.3 mV) with a DC gain 1.73 dB low, and vc2g, which G_in's own range converter made from vgain, 35.8 mV below vc2, where the replica stage of that day turned vc2g into the range device's gate. On today's cells a cell on vc2g spreads by 1.5% against a cell on vc2 (the transconductor description, gm_bias). The bench was kept as it is: a gain 1 dB or more off is outside the filter's intended operation. An earlier run whose replica feedback was taken from its own outputs held 10 of 30: there the replica's output common-mode offset moved its gm away from the filter's.
 
-The faults on the filter: halving 2 C4 in the netlist writer (halved_lowest_zero_capacitor) read 30.48 to 31.64 dB of attenuation over the corners before the compensation and fails the attenuation row in the run above (its figures were not read again); the shrunken tail device leaves the tune bench with no vtune_v for a 3.0 MHz cutoff (shrunken_tail_device_tune_high).
+The faults on the filter: halving 2 C4 in the netlist writer (halved_lowest_zero_capacitor) reads 30.19 to 30.23 dB of attenuation over the corners in the run above and fails the attenuation row; the shrunken tail device leaves the tune bench with no vtune_v for a 3.0 MHz cutoff (shrunken_tail_device_tune_high). In the run above both shrunken-tail faults stopped at their patch, whose context still showed the single range device; the patch was written again on the new sizing and checked to apply, and its two faults were not run again before this description was written.
 
 Where the mode ends, in the runs before the compensation (not read again since): every search step at every corner was in mode. At tt the step at 0.3 V reads a DC gain 0.45 dB low and at ff 0.35 dB low; the search at ss did not go below 0.9 V. At -0.3 V the replica's gain is 0.020 to 0.047 of unity (gm about 1.5 uS), so the mode ends between -0.3 V and 0.3 V at every corner; the bench does not judge the window's ends.
 
@@ -123,11 +123,11 @@ Every capacitor lies within the row's 2% at every corner. The error is the wirin
 
 The synthesis' own unit model gives 280.4 fF for the unit against the kit's 282.2 fF, 0.6% apart; the cap bench uses the kit's figures.
 
-**Area.** signoff reports 57,251 um^2 for lpf5_caps, 1,809 um^2 for gm_ota and 6,987 um^2 for gm_bias. The filter's twelve transconductors, gm_bias and the block come to about 85,900 um^2 before the wiring between them and the guard space around them: within the binding 150,000 um^2, and above the stretch 60,000 um^2, which the capacitor block alone nearly fills. The block shrank from 59,208 um^2 because the cells' compensation capacitors now carry part of each node's capacitance.
+**Area.** signoff reports 57,251 um^2 for lpf5_caps, 1,694 um^2 for gm_ota and 6,400 um^2 for gm_bias (2026-12-25). The filter's twelve transconductors, gm_bias and the block come to about 84,000 um^2 before the wiring between them and the guard space around them: within the binding 150,000 um^2, and above the stretch 60,000 um^2, which the capacitor block alone nearly fills. The block shrank from 59,208 um^2 because the cells' compensation capacitors now carry part of each node's capacitance.
 
 ## Cost
 
-The run of the measured figures above, on 8 cores with other work on the machine, took 1,110 s: the spec group 642 s and the faults 467 s. The benches' run time, from each run folder's first and last file, added up to:
+The run of the measured figures above took 887 s on 8 cores (the spec group 532 s, the faults 355 s, with the two shrunken-tail faults stopped at their patch). The table below is from the run of 2026-12-24, on 8 cores with other work on the machine, which took 1,110 s: the spec group 642 s and the faults 467 s. The benches' run time, from each run folder's first and last file, added up to:
 
 | Bench | Runs | Run time (s) | Whole-filter runs |
 |---|---|---|---|
