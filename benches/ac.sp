@@ -1,7 +1,9 @@
 * lpf5 response at the vtune that tunes the replica integrator to the synthesis' unity-gain target
-xf inp inn outp outn vtune vtune rep_inp rep_inn rep_outp rep_outn vcm vdd 0 lpf5
+xf inp inn outp outn vtune vgain rep_inp rep_inn rep_outp rep_outn vcm vdd 0 lpf5
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vtune vtune 0 0.9
+* the gain cells off, as the binding rows ask
+vgain vgain 0 0
 * the band edges as node voltages, read once in the control block
 vfpass fpass 0 {f_pass}
 vfstop fstop 0 {f_stop}
@@ -65,7 +67,7 @@ set wr_vecnames
 * search state lives in the const plot, which every analysis leaves alone
 * funity: the replica's unity-gain target, replica.unity_gain_hz of the synthesis output of
 * python3 -m rotaxa synth designs/lpf5.toml (tests/test_filter_benches.py holds the two equal)
-let funity = 2.694763e6
+let funity = 2.694194e6
 let fpass = 0
 let fstop = 0
 let vlow = -0.3
@@ -218,6 +220,21 @@ if const.failed = 0
     alter @is{$node}p[pwl] = [ 0 0 1 0 ]
     alter @is{$node}n[pwl] = [ 0 0 1 0 ]
   end
+  * node 1 again with the gain cells on, vgain at 1.8 V, whose CMFB loops then join node 1's
+  alter vgain dc = 1.8
+  alter @is1p[pwl] = [ 0 0 200e-9 0 201e-9 5e-6 ]
+  alter @is1n[pwl] = [ 0 0 200e-9 0 201e-9 5e-6 ]
+  tran 0.25n 360n 0 0.25n
+  let cm1 = (v(xf.n1p) + v(xf.n1n)) / 2
+  let cm2 = (v(xf.n2p) + v(xf.n2n)) / 2
+  let cm3 = (v(xf.n3p) + v(xf.n3n)) / 2
+  let cm4 = (v(xf.n4p) + v(xf.n4n)) / 2
+  let cm5 = (v(outp) + v(outn)) / 2
+  let cm6 = (v(rep_outp) + v(rep_outn)) / 2
+  wrdata cm_step_gain.txt cm1 cm2 cm3 cm4 cm5 cm6
+  alter @is1p[pwl] = [ 0 0 1 0 ]
+  alter @is1n[pwl] = [ 0 0 1 0 ]
+  alter vgain dc = 0
 
   * start-up: a supply ramp from every node at 0 V, then the supply on with the nodes held high, low and apart
   * for 10 us. The replica's DC feedback is made fast here, because its 1 s time constant would hold the

@@ -110,6 +110,16 @@ def main():
             print(f"cm: {node} rises {step * 1e3:.3f} mV with {percent:.1f}% overshoot")
             figures.append(percent)
 
+        # node 1 again with the gain cells on, whose CMFB loops join node 1's
+        data = read_table((folder / "cm_step_gain.txt").read_text(), 1 + len(NODES))
+        held_gain = hold(data)
+        print(f"cm: with the gain cells on, common modes move at most {held_gain * 1e3:.3f} mV from the operating "
+              "point before the step")
+        held = max(held, held_gain)
+        step, percent = overshoot(data[:, 0], data[:, 1], FIRST_STEP)
+        print(f"cm: n1 with the gain cells on rises {step * 1e3:.3f} mV with {percent:.1f}% overshoot")
+        figures.append(percent)
+
         # start-up
         healthy = 1
         for case, label in STARTUP_CASES.items():

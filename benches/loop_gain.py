@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rotaxa.figures import MeasurementError, read_wrdata  # noqa: E402
 
-CASES = {1: "one cell with its differential capacitor", 2: "node 1, three cells", 3: "node 2, two cells"}
+CASES = {1: "one cell with its differential capacitor", 2: "node 1, three cells with the gain cells off",
+         3: "node 2, two cells", 4: "node 1, five cells with the gain cells on"}
 TUNE = {0: 0.0, 1: 0.9, 2: 1.8}
 NAME = re.compile(r"cmfb_case(\d+)_tune(\d+)\.txt$")
 

@@ -1,8 +1,10 @@
 * lpf5 mismatch sample: hold = 1 where the response at the replica-tuned vtune keeps ripple_max and atten_min
 * The search and the sweeps are those of the ac bench (benches/ac.sp); only the figure printed at the end differs.
-xf inp inn outp outn vtune vtune rep_inp rep_inn rep_outp rep_outn vcm vdd 0 lpf5
+xf inp inn outp outn vtune vgain rep_inp rep_inn rep_outp rep_outn vcm vdd 0 lpf5
 vdd vdd 0 {vdd}
 vtune vtune 0 0.9
+* the gain cells off, as the binding rows ask
+vgain vgain 0 0
 * the band edges as node voltages, read once in the control block
 vfpass fpass 0 {f_pass}
 vfstop fstop 0 {f_stop}
@@ -34,7 +36,7 @@ set num_threads=1
 * search state lives in the const plot, which every analysis leaves alone
 * funity: the replica's unity-gain target, replica.unity_gain_hz of the synthesis output of
 * python3 -m rotaxa synth designs/lpf5.toml (tests/test_filter_benches.py holds the two equal)
-let funity = 2.694763e6
+let funity = 2.694194e6
 let fpass = 0
 let fstop = 0
 let vlow = -0.3

@@ -1,5 +1,5 @@
 * gm_ota mismatch at a fixed vtune
-xbias vtune vtune vc1 vc2 vc2g vcm vbnc vbpc vdd 0 gm_bias
+xbias vtune vtune vc1 vc2 vc2g vc1g vcm vbnc vbpc vdd 0 gm_bias
 vdd vdd 0 {vdd}
 vtune vtune 0 {vtune}
 * the target as a node voltage, read once in the control block

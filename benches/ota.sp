@@ -1,7 +1,9 @@
-* gm_ota characterisation at the vtune that gives gm_target
-xbias vtune vtune vc1 vc2 vc2g vcm vbnc vbpc vdd 0 gm_bias
+* gm_ota characterisation at the vtune that gives gm_target, and the gain cells' gm at vgain 0 V
+xbias vtune vgain vc1 vc2 vc2g vc1g vcm vbnc vbpc vdd 0 gm_bias
 vdd vdd 0 {vdd}
 vtune vtune 0 0.9
+* the gain control off, as in the filter's binding benches
+vgain vgain 0 0
 * the target as a node voltage, read once in the control block
 vtarget target 0 {gm_target}
 ecm cmb 0 vcm 0 1
@@ -19,6 +21,13 @@ coa oa va 1
 voa va cmb 0
 cob ob vb 1
 vob vb cmb 0
+
+* xg1, xg2: the filter's two gain cells on vc1g and vc2g, in parallel on xa's inputs, their outputs held at vcm;
+* with vgain at 0 V they must be off (gain_off_pct, their gm against xa's at every step of the sweep)
+xg1 ina inb ga gb vc1g vc2g vcm vbnc vbpc vdd 0 gm_ota
+xg2 ina inb ga gb vc1g vc2g vcm vbnc vbpc vdd 0 gm_ota
+vga ga cmb 0
+vgb gb cmb 0
 
 * xr: differential output resistance, inputs at vcm and outputs driven through large capacitors
 xr vcm vcm ra rb vc1 vc2 vcm vbnc vbpc vdd 0 gm_ota
@@ -61,6 +70,9 @@ let high_mode = 0
 let gm_up = 0
 let gm_down = 0
 let cm_slope = 0
+let gain_gm = 0
+let gain_off = 0
+let gain_unread = 0
 
 op
 let const.target = v(target)
@@ -80,6 +92,16 @@ while const.vt < const.vhigh + 0.025
   if const.gm < const.previous - const.target * 1e-4
     let const.rising = 0
   end
+  * the gain cells' gm, in percent of the cell's, read only where the cell's gm is positive
+  let const.gain_gm = abs(real((i(vga) - i(vgb)) / 2))
+  if const.gm > 0
+    let const.gain_gm = const.gain_gm / const.gm * 100
+    if const.gain_gm > const.gain_off
+      let const.gain_off = const.gain_gm
+    end
+  else
+    let const.gain_unread = 1
+  end
   * keep gm at the ends of the control range, 0 V and 1.8 V
   if abs(const.vt) < 0.01
     let const.low = const.gm
@@ -93,6 +115,11 @@ while const.vt < const.vhigh + 0.025
   let const.vt = const.vt + 0.05
 end
 echo "gm_monotonic = $&const.rising"
+if const.gain_unread = 0
+  echo "gain_off_pct = $&const.gain_off"
+else
+  echo "ota: the cell's gm is not positive at every step of the sweep, so the gain cells' share is not read"
+end
 if const.low_mode
   let gm_low_us = const.low * 1e6
   echo "gm_low_us = $&gm_low_us"

@@ -1,7 +1,9 @@
 * lpf5 control voltage that puts the -3 dB frequency at fc_target
-xf inp inn outp outn vtune vtune rep_inp rep_inn rep_outp rep_outn vcm vdd 0 lpf5
+xf inp inn outp outn vtune vgain rep_inp rep_inn rep_outp rep_outn vcm vdd 0 lpf5
 vdd vdd 0 {vdd}
 vtune vtune 0 0.9
+* the gain cells off, as the binding rows ask
+vgain vgain 0 0
 * the target as a node voltage, read once in the control block
 vtarget target 0 {fc_target}
 ecm cmb 0 vcm 0 1
@@ -40,6 +42,15 @@ let fc = 0
 
 op
 let const.target = v(target)
+
+* the gain cells off: the DC gain at vtune 0.3 V, the search's second step whenever its first, at 0.9 V, lies past
+* the target. The filter's cells sit near their floor there, so a gain cell that is not off moves the gain most.
+alter vtune dc = 0.3
+op
+ac lin 3 1 $&const.target
+let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let const.dc_gain = h[0]
+echo "dc_gain_0v3_db = $&const.dc_gain"
 
 * the filter at each end of the window: output common mode in its window, and the target bracketed by the
 * gain at fc_target against the half-power level below that end's own DC gain

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the design review of the filter plan has a row here, with the case that fails, its severity, the fix, and the test or run that covers it. Row 9 is a case from a second review of the plan. Rows 11 to 15 are the findings of the review of the transconductor, the filter benches and the capacitor arrays, numbered on from the project's own rows. Rows 18, 27 and 28 are the review's findings on the common-mode loop, and row 22 its repairs of quoted figures and test gaps. Rows 16 and 26 are its findings on the cell's input common mode and its saturation margin at every corner. A row is marked as covered now only where the named test or run exists and passes; otherwise it names the part that will cover it.
+Each finding of the design review of the filter plan has a row here, with the case that fails, its severity, the fix, and the test or run that covers it. Row 9 is a case from a second review of the plan. Rows 11 to 15 are the findings of the review of the transconductor, the filter benches and the capacitor arrays, numbered on from the project's own rows. Rows 18, 27 and 28 are the review's findings on the common-mode loop, and row 22 its repairs of quoted figures and test gaps. Rows 16 and 26 are its findings on the cell's input common mode and its saturation margin at every corner, and rows 17 and 23 on G_in and the gain cells. A row is marked as covered now only where the named test or run exists and passes; otherwise it names the part that will cover it.
 
 The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/test_ideal_ac.py tests/test_replica_offset.py``, run on the ideal ladder in ngspice. The cell figures come from ``signoff run signoff/lpf5.toml`` on the extracted gm_ota and gm_bias, and from ``python3 -m rotaxa sweep designs/lpf5.toml doc/vtune_sweep.md``.
 
@@ -37,7 +37,7 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - The 320 mV linear range needs about 115 uA per cell, and the common-mode window at ss, 1.62 V, is closed by 62 mV.
      - high
      - Swing sized from the THD condition (100 mV differential, 200 mV at G_in), PMOS at 0.5 uA per square or less, vcm centred in the window at each corner.
-     - The sizing computes the window at every corner and crossing, and vcm follows the pair's gate-source voltage over a replica of its tail margin. The ota bench prints the least saturation margin with 100 mV differential input and 50 mV output swing at the tuned point and at vtune 0 V and 1.8 V (row gm_saturation_margin, at every corner since row 26): 76.1, 79.8 and 62.6 mV at tt, ss and ff on the extracted cell (``signoff run signoff/lpf5.toml``, 2026-12-25).
+     - The sizing computes the window at every corner and crossing, and vcm follows the pair's gate-source voltage over a replica of its tail margin. The ota bench prints the least saturation margin with 100 mV differential input and 50 mV output swing at the tuned point and at vtune 0 V and 1.8 V (row gm_saturation_margin, at every corner since row 26): 76.1, 95.5 and 64.4 mV at tt, ss and ff on the extracted cell (``signoff run signoff/lpf5.toml``, 2026-12-25).
      - Covered now at cell level and met.
    * - 5
      - The bisection window crosses dead and collapsed regions, so a search can fail or find a wrong root, and a start-up compared with a railed DC solution passes.
@@ -60,9 +60,9 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
    * - 8
      - The gain_high stretch row needs G_in at 2.7 times the other cells' gm, which one identical cell cannot give.
      - note
-     - G_in may be built from repeated instances of the cell for that row. The binding rows do not depend on G_in.
+     - Repeated gm_ota instances in parallel with G_in, biased from vgain (rows 17 and 23): two, for +2.6 dB with each at gm_high_s. The binding rows run with vgain at 0 V.
      - The gain bench, stretch.
-     - Not built yet (filter benches).
+     - The gain cells are built; the gain bench is not built yet (filter benches).
    * - 9
      - The replica integrator has no DC feedback, so with a DC gain of 500 an input offset of 2 mV asks for 1 V of differential output. The outputs rail and the unity-gain frequency no longer measures gm/C, and only the mismatch row shows it.
      - high
@@ -97,7 +97,7 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - The saturation reader left out the range device only because its gate net was named vtune. With the gate on a vc2 net from gm_bias, the triode device counts as a saturated one and the met row gm_saturation_margin would fail.
      - medium
      - The reader recognises the range device by its role: a device whose drain and source join the two halves of the input pair, found from the devices gated by the cell's first two ports, in either pin order. A pair whose halves share a net fails the reader.
-     - ``tests/test_saturation.py`` puts the range device's gate on vc2 and other names, in both pin orders, and checks that netlists without an input pair or with halves on one net fail. Since row 16 the range device is two halves gated by a diode on their midpoint; ``tests/test_saturation.py`` also leaves out both halves and keeps the diode, and gm_saturation_margin reads 76.1, 79.8 and 62.6 mV at tt, ss and ff on the extracted cell.
+     - ``tests/test_saturation.py`` puts the range device's gate on vc2 and other names, in both pin orders, and checks that netlists without an input pair or with halves on one net fail. Since row 16 the range device is two halves gated by a diode on their midpoint; ``tests/test_saturation.py`` also leaves out both halves and keeps the diode, and gm_saturation_margin reads 76.1, 95.5 and 64.4 mV at tt, ss and ff on the extracted cell.
      - Covered now and met.
    * - 15
      - A capacitor row "extracted within 2% of the synthesis" fails at ss and ff on a correct array: the unit grows by about 14% at cap high and shrinks by about 13% at cap low against the synthesis' single value.
@@ -109,8 +109,14 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - A cell's gm moved by -0.44, -0.19 and -0.79% per mV of its input common mode at tt, ss and ff (the schematic cell), because the range device's overdrive was vc2 less the pair's source voltage. Every cell input is another cell's output, whose common mode carries that cell's CMFB offset (5 to 20.5 mV in ten mismatch samples), so the filter's cells spread by more than the benches that hold every input at vcm show.
      - high
      - The range device is two halves in series whose gate is a diode one threshold above their midpoint, fed from half of the tuning converter's current by a copy of its PMOS mirror in each cell, so the gate follows the pair's source common mode. A gm_mismatch case drives one cell's inputs from another cell's outputs.
-     - Row gm_cm_slope of the ota bench (both inputs 10 mV above and below vcm at the tuned point) at tt, ss and ff: +0.0052, +0.0019 and +0.0033% per mV on the extracted cell, at most 0.1; the probe deck benches/probes/cm_slope.sp reads +0.00517% per mV at tt as a second calculation (the transconductor description). Row gm_mismatch_cascade (the mismatch deck's cascade case, ``tests/test_mismatch_bench.py``): 1.21% over 30 samples, at most 1.41%. The mc bench on the schematic filter holds 30 of 30 at tt (``signoff run signoff/lpf5.toml``, 2026-12-25).
+     - Row gm_cm_slope of the ota bench (both inputs 10 mV above and below vcm at the tuned point) at tt, ss and ff: +0.0028, +0.0017 and -0.0023% per mV on the extracted cell, at most 0.1; the probe deck benches/probes/cm_slope.sp read +0.00517% per mV at tt against the bench's +0.00517% on the first sizing of the split range device, as a second calculation (the transconductor description). Row gm_mismatch_cascade (the mismatch deck's cascade case, ``tests/test_mismatch_bench.py``): 0.87% over 30 samples, at most 1.41%. The mc bench on the schematic filter holds 30 of 30 at tt (``signoff run signoff/lpf5.toml``, 2026-12-25).
      - Covered now and met.
+   * - 17
+     - G_in took its range gate from its own converter of vgain, whose mismatch moved G_in against the other cells (vc2g 17.8, 35.8 and 29.0 mV off vc2 in three samples), and ten of 30 samples left the mode check's 1 dB window on the passband gain.
+     - high
+     - G_in is one gm_ota on vc1 and vc2 like every other cell; the gain control is separate gain cells in parallel with it (row 23). The benches of the binding rows hold vgain at 0 V.
+     - ``tests/test_filter_netlist.py`` holds G_in on vc1 and vc2 and the gain cells alone on vc1g and vc2g. The mc bench on the schematic filter holds 30 of 30 at tt (row mismatch_yield/schematic, ``signoff run signoff/lpf5.toml``, 2026-12-25), and, run once outside CI, 28 of the 28 samples that ran at ss and 26 of 29 at ff (three runs ended by the machine's memory; the filter description gives the command and the mechanism of the three at ff). The failing samples of the runs on the way (29 and 25 of 30) all left the output's common-mode window at the search's step at vtune 0.3 V, where the cells sat at 1 uS; the range floor in gm_bias took the cells there to 4.6 to 11 uS (the filter description, mismatch samples). The mc bench on the extracted filter waits for its layout.
+     - Covered now on the schematic filter and met; pending on the extracted filter.
    * - 18
      - The CMFB loop drives about 134 uS into some 14 fF per output net, with a second pole near 48 MHz at the CMFB amplifier's output, which puts its phase margin at 10 to 15 degrees by hand, and no bench can see an oscillation.
      - high
@@ -120,14 +126,20 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
    * - 22
      - Figures quoted without a committed run: the larger gain converter was 7,080 um^2 in the transconductor description and 8,600 um^2 in the sizing's comment, and the 16- and 24-sample cell runs and the probe of mismatch sample 17 had no committed deck. A mutation draw at review also left three test gaps: the rows' facing in the capacitor array, the order of the capacitor bench's import path, and the strap's length.
      - medium
-     - The probe decks benches/probes/gain_spread.sp and benches/probes/mc_nodes.sp, run through signoff/probes.toml, make each figure; each figure names its command, and both area figures read 7,079 um^2 (14,066 um^2 against 6,987 um^2 of gm_bias). A test draws the array from source and reads its GDS back; a test runs the capacitor bench with a decoy rotaxa first on PYTHONPATH; a test holds each unit's metal4 strap to at most 2% of its MIM layer.
+     - The probe decks benches/probes/gain_spread.sp (removed when G_in moved to vc2, row 17; it remains in the history) and benches/probes/mc_nodes.sp, run through signoff/probes.toml, make each figure; each figure names its command, and both area figures read 7,079 um^2 (14,066 um^2 against 6,987 um^2 of gm_bias). A test draws the array from source and reads its GDS back; a test runs the capacitor bench with a decoy rotaxa first on PYTHONPATH; a test holds each unit's metal4 strap to at most 2% of its MIM layer.
      - Reruns of every quoted figure (the commands in the transconductor description, gm_bias, and the filter description's mismatch paragraph): 3.6% extracted, 5.4% and 3.1% on the schematic cells, 1.16% for two cells on one vc2; sample 17 at 0.698 V reads 1.73 dB of DC gain low and vc2g 35.8 mV below vc2, as before. Each of the three mutations, applied to a copy, fails its new test. The doubled strap (6,000 nm), built in a copy, stays clean in DRC and LVS and raises the cap bench's largest error from 0.996%, 0.874% and 1.151% to 1.195%, 1.049% and 1.382% at tt, ss and ff.
      - Covered now, in the repair commits of the figures and the test gaps.
+   * - 23
+     - Gain cells on a converter that only reaches a floor give 1.1 to 2.1 uS each at vgain 0 V, against about 1.5 uS from each filter cell at the tune bench's step at vtune 0.3 V; two of them lift the DC gain by about 9 dB there and void the search.
+     - high
+     - The gain cells' tail bias vc1g comes from the vgain converter alone, with no floor, and a sink of about 1.3% of the reference current holds it at vss while that converter carries less; their CMFB and load sources follow the tail, and their range gates' source is on vc2g. Two cells, counted from the stretch row gain_high with each at gm_high_s. Node 1's common-mode loop is measured with them off and on.
+     - Row gain_cells_off of the ota bench (two gain cells against a filter cell at every 50 mV step of vtune from -0.3 V to 2.1 V): 0.0038%, 0.144% and 0.0023% at tt, ss and ff, at most 1% (``tests/test_ota_bench.py`` just past 1% and at the least gm in either place); the probe gain_off reads 0.27, 6.61 and 0.25 nS for the two at vgain 0 V. Row gain_cells_off_dc_gain of the tune bench at vtune 0.3 V and vgain 0 V on the schematic filter: -6.122, -6.193 and -6.095 dB, within 1 dB of -6.02 dB (``tests/test_filter_benches.py`` reads it on the stand-in with gain cells at a share of the cells' gm). tune_low and tune_high met at every corner; the cmfb bench's node 1 with the gain cells off (89.0 degrees or more) and on (81.0 or more), and the ac deck's step of node 1 with vgain at 1.8 V (at most 6.2% of overshoot) at tt, ss and ff (``tests/test_cm_transients.py``, ``tests/test_loop_gain.py``). ``tests/test_gain_cells.py`` holds the count.
+     - Covered now and met on the cells and the schematic filter; the gain bench of the stretch rows is not built yet.
    * - 26
      - The saturation margin row was held at ss only, as the corner of least headroom, but the extracted cell kept 62.9 mV at ss and only 42.6 mV at tt and 33.2 mV at ff, against 50 mV.
      - medium
      - The row holds at every corner and crossing that signoff runs, and vcm is centred for the worst of them: a replica finger of half a pair finger's width lifts vcm by about n Ut ln 2, between the tails at ff with vtune 0 V and the range gate's PMOS source at ss with vtune 1.8 V.
-     - gm_saturation_margin at tt, ss and ff: 76.1, 79.8 and 62.6 mV on the extracted cell (``signoff run signoff/lpf5.toml``, 2026-12-25); ``tests/test_saturation.py`` for the reader. The crossings study, which would measure the margin at ss cold and ff hot and with the capacitor corners, is not built yet (pending row todo:study:crossings).
+     - gm_saturation_margin at tt, ss and ff: 76.1, 95.5 and 64.4 mV on the extracted cell (``signoff run signoff/lpf5.toml``, 2026-12-25); ``tests/test_saturation.py`` for the reader. The crossings study, which would measure the margin at ss cold and ff hot and with the capacitor corners, is not built yet (pending row todo:study:crossings).
      - Covered at tt, ss and ff and met; the crossings wait for their study.
    * - 27
      - A CMFB phase-margin bench cannot be built on the extracted filter: it is one flat netlist, a deck cannot cut a net, and breaking one cell's loop at a node of three cells reads T/(1+2T).

@@ -79,7 +79,7 @@ def tuning_rows(design_path, result, netlists, build):
     synthesis = synth.synthesise(design, log=lambda *_: None)
     c_in, c_out, g_out = tuning.measure_cell_capacitance(netlists, Path(build) / "size" / "capacitance",
                                                           result.vtune_tuned)
-    cells_at_nodes = tuning.cell_node_capacitance(design.order, c_in, c_out)
+    cells_at_nodes = tuning.cell_node_capacitance(design.order, c_in, c_out, design.gain_cells)
     figures = tuning.tuning_figures(synthesis, limits, tuning.mim_corners(design.kit), cells_at_nodes)
     figures.update({"c_in_f": c_in, "c_out_f": c_out, "g_out_s": g_out, "vtune_v": result.vtune_tuned,
                     "limits": str(limits)})

@@ -26,9 +26,9 @@ PULL_CURRENT = 2e-6
 OTA_ROWS = [["m3a", "m1", "m2", "m3b"], ["m6a", "mra", "mrd", "mrb", "m6b"],
             ["m10a", "m8a", "m8b", "m9b", "m9a", "m10b"],
             ["m5a", "m4a", "m11", "m11c", "m12c", "m12", "m4b", "m5b"], ["mca", "mrp", "mcb"]]
-BIAS_ROWS = [["n1", "n2", "s1", "s3"], ["rr", "g1", "rb"], ["nlim", "mv", "nlimg", "mvg"],
+BIAS_ROWS = [["n1", "n2", "s1", "s3"], ["rr", "g1", "rb"], ["nlim", "mv", "nlimg", "mvg", "nc1g", "ncg", "nfl"],
              ["nc1", "nm", "nvb", "m1v", "m6v", "mt", "m1w", "ncb"],
-             ["p1", "p2"], ["p3", "pf"], ["pc", "pcb", "s2", "pcg"],
+             ["p1", "p2"], ["p3", "pf"], ["pc", "pcb", "s2"], ["pcg", "pcv"],
              ["pm", "pv", "pn", "m5r", "m4r"]]
 
 

@@ -9,7 +9,7 @@ from .netlist import bridge_name, cell_pins, net, node_name, render
 PORTS = ("inp", "inn", "outp", "outn", "vtune", "vgain", "rep_inp", "rep_inn", "rep_outp", "rep_outn",
          "vcm", "vdd", "vss")
 REPLICA = "C_rep"
-# the cell whose range device vgain sets
+# the cell that the gain cells parallel: they share its inputs and outputs, and vgain sets their tails and range gates
 GAIN_CELL = "G_in"
 # the capacitor block's dummies and substrate
 CAPACITOR_GROUND = "vss"
@@ -29,6 +29,7 @@ def read_synthesis(path):
         raise NetlistError(f"{path}: not valid JSON ({error})") from None
     try:
         order = document["prototype"]["order"]
+        gain_cells = document["cells"]["gain_cells"]
         unit = document["unit"]
         rows = {row["name"]: row for row in document["capacitors"]}
         zeros = document["ladder"]["zeros"]
@@ -36,6 +37,8 @@ def read_synthesis(path):
             unit[key]
     except (KeyError, TypeError) as error:
         raise NetlistError(f"{path}: no {error} in the synthesis output") from None
+    if isinstance(gain_cells, bool) or not isinstance(gain_cells, int) or gain_cells < 0:
+        raise NetlistError(f"{path}: the gain cells must be a whole number from 0, not {gain_cells!r}")
     if not isinstance(order, int) or order < 3 or order % 2 == 0:
         raise NetlistError(f"{path}: the order must be odd and at least 3, not {order!r}")
     if not (isinstance(unit["side_um"], (int, float)) and unit["side_um"] > 0):
@@ -132,11 +135,16 @@ def capacitor_ports(capacitor_list):
     return nets + [CAPACITOR_GROUND]
 
 
-def cells(order):
-    """The ladder's transconductors and the replica, each with its pins and its range control"""
-    result = [{"name": name, "pins": cell_pins(name, order), "range": "vc2g" if name == GAIN_CELL else "vc2"}
+def cells(order, gain_cells=0):
+    """The ladder's transconductors, the gain cells and the replica, each with its pins, its tail bias and its range
+    control. Every cell of the signal flow and the replica is on vc1 and vc2; the gain cells, repeated instances in
+    parallel with G_in, are on vc1g and vc2g from vgain."""
+    result = [{"name": name, "pins": cell_pins(name, order), "tail": "vc1", "range": "vc2"}
               for name in signal_flow(order)]
-    result.append({"name": "G_rep", "pins": "rep_inp rep_inn rep_outp rep_outn", "range": "vc2"})
+    pins = cell_pins(GAIN_CELL, order)
+    result += [{"name": f"{GAIN_CELL}_g{k}", "pins": pins, "tail": "vc1g", "range": "vc2g"}
+               for k in range(1, gain_cells + 1)]
+    result.append({"name": "G_rep", "pins": "rep_inp rep_inn rep_outp rep_outn", "tail": "vc1", "range": "vc2"})
     return result
 
 
@@ -151,7 +159,8 @@ def write(synthesis_path, folder, source):
     block = {"name": capacitor_block(name), "ports": capacitor_ports(capacitor_list),
              "units": sum(len(c["instances"]) for c in capacitor_list)}
     text = render("filter.spice.j2", name=name, order=order, source=source, synthesis=str(synthesis_path),
-                  unit=document["unit"], ports=PORTS, cells=cells(order), capacitors=capacitor_list, block=block)
+                  unit=document["unit"], ports=PORTS, cells=cells(order, document["cells"]["gain_cells"]),
+                  capacitors=capacitor_list, block=block)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.spice"

@@ -21,13 +21,15 @@ def signal_flow(order):
     return flow
 
 
-def cell_node_capacitance(order, c_in, c_out):
-    """Differential capacitance that the transconductors put on each ladder node"""
+def cell_node_capacitance(order, c_in, c_out, gain_cells=0):
+    """Differential capacitance that the transconductors put on each ladder node; the gain cells, in parallel with
+    G_in, add their outputs to node 1"""
     cells = {k: 0.0 for k in range(1, order + 1)}
     for inp, _, out, _ in signal_flow(order).values():
         if inp != "in":
             cells[inp] += c_in
         cells[out] += c_out
+    cells[1] += gain_cells * c_out
     return cells
 
 

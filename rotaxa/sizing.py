@@ -23,20 +23,37 @@ FLOOR_FINGERS = 2
 LIMIT_FINGERS = 3
 BOOST_SHARE = 1 / 12
 CONVERTER_FINGERS = 8
+# the gain cells' tail diode takes this share of the vgain converter's current, which at the converter's ceiling of
+# LIMIT_FINGERS reference currents is the filter cells' ceiling, one reference current plus BOOST_SHARE of the
+# tuning converter's ceiling: (1 + 3 / 12) / 3 = 5 / 12, in GAIN_TAIL_FINGERS fingers at the mirror's length
+GAIN_TAIL_SHARE = (1 + LIMIT_FINGERS * BOOST_SHARE) / LIMIT_FINGERS
+# the range floor: a sink on vc2 of this share of the reference current (a minimum-width device at the resistor's
+# length on the reference's NMOS gate, a weak-inversion copy of n1), so that the filter cells' range gates never
+# close. With the converter off, as below vtune of about 0.4 V, the cells' gm then sits at some 5 to 7 uS instead of
+# about 1 uS, where the cells' offset currents moved the filter's nodes by hundreds of millivolts under mismatch and
+# took the output's common mode out of its window in 5 of 30 samples. The gain cells' vc2g has no floor.
+# (RANGE_FLOOR_SHARE is set below, beside the reference's geometry.)
+GAIN_TAIL_FINGERS = 3
 # the range gate of each cell: a diode on the midpoint of the range device's two halves, so that the gate sits one
-# diode above the pair's source common mode and gm does not follow the input common mode; the diode carries half
-# the converter's current from a copy of the converter's mirror with half its fingers
-RANGE_SOURCE_FINGERS = CONVERTER_FINGERS // 2
+# diode above the pair's source common mode and gm does not follow the input common mode; the diode carries the
+# converter's whole current from a copy of the converter's mirror with all its fingers. The diode's current density
+# sets the halves' overdrive, and with it how far a threshold step of the diode or a half moves gm; its headroom is
+# the range gate's source at ss and vtune 1.8 V. Over 200 mismatch samples at tt the gm spread of two cells read
+# 1.11% (cascade case 1.21%) with the diode 1.68 um wide on half the current, 1.00% at five eighths, which left the
+# source 22 mV above saturation at ss, and 0.90% with the diode 3.36 um wide on the whole current, at 96 mV
+RANGE_SOURCE_FINGERS = CONVERTER_FINGERS
 PAIR_RATIO = 16
 RESERVE = 0.95
 VC2_HEADROOM = 0.15
 # the saturation margin is required at every corner and crossing
 MARGIN_CORNERS = CORNERS
 
-# channel lengths (um) of the device families, all characterised lengths
+# channel lengths (um) of the device families, all characterised lengths. The unit NMOS at 4 um took the cells' gm
+# spread from 0.90% to 0.82% (200 samples at tt), but its tails' larger drains on the pair's sources took the phase
+# error at ff from 0.093 to 0.211 degrees, so it stays at 2 um
 LENGTHS = {"pair": 0.5, "unit_n": 2.0, "cascode_n": 0.5, "unit_p": 0.5, "cascode_p": 0.5, "cmfb": 2.0,
            "range": 1.0, "reference_n": 4.0, "reference_p": 16.0, "resistor": 16.0, "ramp": 8.0,
-           "range_diode": 16.0, "mirror_p": 4.0, "level": 0.5, "start": 8.0}
+           "range_diode": 16.0, "mirror_p": 8.0, "level": 0.5, "start": 8.0}
 MIN_WIDTH = 0.42
 DIODE_BLEND_IC = 4.0
 MAX_FINGER = 5.0
@@ -52,6 +69,7 @@ REFERENCE_N_WIDTH = 8.0
 REFERENCE_P_WIDTH = 4.0
 RESISTOR_WIDTH = 2.0
 GATE_DIODE_WIDTH = 0.84
+RANGE_FLOOR_SHARE = (MIN_WIDTH / LENGTHS["resistor"]) / (REFERENCE_N_WIDTH / LENGTHS["reference_n"])
 # the vcm stack's resistor drops a quarter volt on two tail units
 VCM_RESISTOR_SHARE = 1.1
 # vcm's replica finger has this share of a pair finger's width at its current density, which lifts vcm by about
@@ -64,12 +82,15 @@ LEVEL_FINGERS = 12
 LEVEL_CASCODE_FINGERS = 4
 # the converter's mirror and each cell's copy of it: wide enough that the copy saturates under the range gate at
 # ss and vtune 1.8 V
-CONVERTER_P_WIDTH = 4.0
+CONVERTER_P_WIDTH = 8.0
 RAMP_WIDTH = 1.0
-# the range gate's diode: 1.68 um / 16 um (LENGTHS["range_diode"]), whose 26.9 um2 of gate keeps its mismatch, which
-# moves the range gate and so gm, under the pair's; at 0.42 um / 4 um the cell's gm spread was 3.6%. Its source, a
-# copy of the converter's mirror, is at L 4 um (LENGTHS["mirror_p"]) for the same reason: at 2 um the spread was 2.0%
-RANGE_DIODE_WIDTH = 1.68
+# the range gate's diode: 3.36 um / 16 um (LENGTHS["range_diode"]), whose 53.8 um2 of gate keeps its mismatch, which
+# moves the range gate and so gm, under the pair's; at 0.42 um / 4 um the cell's gm spread was 3.6%. The converter's
+# mirror and each cell's copy of it are 8 um / 8 um fingers (LENGTHS["mirror_p"]) for the same reason: at 4 um / 2 um
+# the spread was 2.0%, at 4 um / 4 um 1.38% to 1.45% over two sample sets. The copy has the mirror's own geometry, so
+# that it copies the range floor's few tens of nanoamperes, in weak inversion, as faithfully as the converter's
+# microamperes (a copy at L 8 um of a mirror at L 4 um carried 30% less than its share there)
+RANGE_DIODE_WIDTH = 3.36
 # the wide-swing replica's source is REPLICA_SOURCE_RATIO times longer than the unit at the least width, which
 # leaves the PMOS sources about 75 mV above saturation at ff (7.0 left 49 mV)
 REPLICA_SOURCE_RATIO = 8.2
@@ -89,7 +110,7 @@ CMFB_CUT_DEVICES = ("m4a", "m4b")
 RANGE_HALVES = ("mra", "mrb")
 
 OTA_PORTS = ("inp", "inn", "outp", "outn", "vc1", "vc2", "vcm", "vbnc", "vbpc", "vdd", "vss")
-BIAS_PORTS = ("vtune", "vgain", "vc1", "vc2", "vc2g", "vcm", "vbnc", "vbpc", "vdd", "vss")
+BIAS_PORTS = ("vtune", "vgain", "vc1", "vc2", "vc2g", "vc1g", "vcm", "vbnc", "vbpc", "vdd", "vss")
 
 
 @dataclass
@@ -433,6 +454,7 @@ def size(table, targets, reference_scale=None, reference_currents=None, referenc
     reference_n = Device("n1", "nfet_01v8", REFERENCE_N_WIDTH, LENGTHS["reference_n"], 1, "", "", "", "", "")
     reference_p = Device("p1", "pfet_01v8", REFERENCE_P_WIDTH, LENGTHS["reference_p"], 1, "", "", "", "", "")
     boost_width = round(CONVERTER_P_WIDTH * CONVERTER_FINGERS * BOOST_SHARE, 2)
+    gain_tail_width = round(CONVERTER_P_WIDTH * CONVERTER_FINGERS * GAIN_TAIL_SHARE / GAIN_TAIL_FINGERS, 2)
     replica_fingers = TAIL_FINGERS // PAIR_FINGERS
     bias = [
         _like(reference_p, "p1", REFERENCE_FINGERS, "pb", "pb", "vdd", "vdd"),
@@ -449,13 +471,23 @@ def size(table, targets, reference_scale=None, reference_currents=None, referenc
         _like(unit_n, "nc1", 1, "vc1", "vc1", "vss", "vss"),
         # the tuning converter's mirror diode is vc2, the range control that every cell copies
         _like(converter_p, "pc", CONVERTER_FINGERS, "vc2", "vc2", "vdd", "vdd"),
+        Device("nfl", "nfet_01v8", MIN_WIDTH, LENGTHS["resistor"], 1, "vc2", "nb", "vss", "vss", "sat"),
         Device("mv", "nfet_01v8", RAMP_WIDTH, LENGTHS["ramp"], 1, "vc2", "vtune", "z", "vss", "sat"),
         _like(reference_n, "nlim", LIMIT_FINGERS, "z", "nb", "vss", "vss", "ramp"),
         Device("pcb", "pfet_01v8", boost_width, LENGTHS["mirror_p"], 1, "vc1", "vc2", "vdd", "vdd", "sat"),
-        # G_in's range control vc2g, from a second converter driven by vgain, built like the first
+        # the gain cells' controls, from a second converter driven by vgain and built like the first: vc2g is its
+        # mirror diode, and vc1g, their tail bias, a diode like vc1's fed by GAIN_TAIL_SHARE of its current alone,
+        # so that at vgain 0 V, where the converter is off, the gain cells' tails, and with them their CMFB and
+        # load sources, are off, and at vgain 1.8 V they run at the filter cells' ceiling
         _like(converter_p, "pcg", CONVERTER_FINGERS, "vc2g", "vc2g", "vdd", "vdd"),
         Device("mvg", "nfet_01v8", RAMP_WIDTH, LENGTHS["ramp"], 1, "vc2g", "vgain", "zg", "vss", "sat"),
         _like(reference_n, "nlimg", LIMIT_FINGERS, "zg", "nb", "vss", "vss", "ramp"),
+        Device("pcv", "pfet_01v8", gain_tail_width, LENGTHS["mirror_p"], GAIN_TAIL_FINGERS, "vc1g", "vc2g", "vdd",
+               "vdd", "sat"),
+        _like(unit_n, "nc1g", 1, "vc1g", "vc1g", "vss", "vss"),
+        # a sink of a few hundredths of the reference current on vc1g: while the vgain converter carries less, as at
+        # vgain 0 V where only leakage reaches vc1g, it holds vc1g at vss and the gain cells' tails at zero bias
+        Device("ncg", "nfet_01v8", MIN_WIDTH, LENGTHS["resistor"], 1, "vc1g", "nb", "vss", "vss", "sat"),
         _like(unit_n, "nm", 1, "vc1m", "vc1", "vss", "vss"),
         _like(unit_p, "pm", 1, "vc1m", "vc1m", "vdd", "vdd"),
         _like(reference_p, "pv", replica_fingers * FLOOR_FINGERS, "vcm", "pb", "vdd", "vdd"),
@@ -564,19 +596,21 @@ def _models(table, corner):
 
 
 def converter_current(table, sizing, corner, vtune):
-    """Current of the tuning converter: a long NMOS on vtune, limited by a copy of the reference"""
+    """Current of the tuning converter's mirror diode: a long NMOS on vtune, limited by a copy of the reference, and
+    the range floor's small copy of the reference"""
     m = _models(table, corner)
     limit = LIMIT_FINGERS * sizing.reference_current[corner]
+    floor = RANGE_FLOOR_SHARE * sizing.reference_current[corner]
     ramp = sizing.bias.device("mv")
     if vtune <= 0.0:
-        return 0.0
+        return floor
     # the limiting device holds its drain near 0.1 V until it saturates
     # solve in decades of current, so that a picoampere is found as closely as a microampere
     try:
         decades = _solve(lambda d: m["ramp"].vgs_diode(10.0**d, ramp.squares, vsb=0.1) + 0.1 - vtune, -15.0, -3.0)
     except ValueError:
-        return 0.0 if m["ramp"].vgs_diode(1e-15, ramp.squares, vsb=0.1) + 0.1 > vtune else limit
-    return min(10.0**decades, limit)
+        return floor + (0.0 if m["ramp"].vgs_diode(1e-15, ramp.squares, vsb=0.1) + 0.1 > vtune else limit)
+    return floor + min(10.0**decades, limit)
 
 
 def levels(table, sizing, corner, converter):

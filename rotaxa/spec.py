@@ -1,10 +1,13 @@
 """Filter specification and kit data"""
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 KITS = Path(__file__).parent / "kits"
 ORDERS = (3, 5, 7, 9)
+# passband gain of a doubly terminated ladder with equal terminations
+PASSBAND_DB = 20 * math.log10(0.5)
 
 
 class SpecError(ValueError):
@@ -41,6 +44,9 @@ class Design:
     cell_input_f: float = 0.0
     cell_output_f: float = 0.0
     cells_measured_by: str = ""
+    # repeated transconductors in parallel with the input cell, biased from the gain control; their outputs load
+    # node 1. Zero for a design without a [transconductor] gain_high_db.
+    gain_cells: int = 0
 
     @property
     def stopband_hz(self):
@@ -119,6 +125,19 @@ def read_document(path):
     return _read_toml(path)
 
 
+def gain_cell_count(gain_db, gm, gm_high):
+    """Cells of gm_high each that, in parallel with the input cell of gm, lift the doubly terminated ladder's
+    passband gain of 20 log10(1/2) to gain_db"""
+    for name, value in (("gain_db", gain_db), ("gm", gm), ("gm_high", gm_high)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpecError(f"the gain cell count needs a number for {name}, not {value!r}")
+    if not gm > 0 or not gm_high > 0:
+        raise SpecError(f"the gain cell count needs positive transconductances, not {gm!r} and {gm_high!r}")
+    ratio = 10 ** ((gain_db - PASSBAND_DB) / 20)
+    # within a millionth of a whole count, the whole count holds
+    return max(0, math.ceil((ratio - 1) * gm / gm_high - 1e-6))
+
+
 def load_design(path):
     document = _read_toml(path)
     where = str(path)
@@ -158,6 +177,14 @@ def load_design(path):
             if not 0 <= getattr(design, key) < 1e-12:
                 raise SpecError(f"{where} [cells]: a cell's capacitance must lie from 0 to 1 pF, not "
                                 f"{getattr(design, key):g} F")
+
+    table = document.get("transconductor")
+    if isinstance(table, dict) and "gain_high_db" in table:
+        where_t = f"{where} [transconductor]"
+        gain_db = table["gain_high_db"]
+        if isinstance(gain_db, bool) or not isinstance(gain_db, (int, float)):
+            raise SpecError(f"{where_t}: 'gain_high_db' must be a number")
+        design.gain_cells = gain_cell_count(gain_db, design.gm_s, _number(table, "gm_high_s", where_t))
 
     # check ranges before any work is done
     check_order(design.order, where)

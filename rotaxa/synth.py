@@ -172,7 +172,7 @@ def synthesise(design, log=print):
     replica_farad = 1 / (2 * math.pi * design_edge * design.resistance_ohm)
 
     # the cells' own capacitance, which the MIM units need not supply
-    cells = cell_node_capacitance(design.order, design.cell_input_f, design.cell_output_f)
+    cells = cell_node_capacitance(design.order, design.cell_input_f, design.cell_output_f, design.gain_cells)
     for k, farad in cells.items():
         if farad >= ideal.node[k]:
             raise SpecError(f"the cells put {farad * 1e15:.1f} fF on node {k}, at least its whole "
@@ -313,6 +313,7 @@ def summary(synthesis):
         "replica": {"units": capacitors.replica_units, "farad": capacitors.replica_farad,
                     "cell_farad": capacitors.replica_cell_farad, "unity_gain_hz": synthesis.replica_unity_hz},
         "cells": {"input_capacitance_f": design.cell_input_f, "output_capacitance_f": design.cell_output_f,
+                  "gain_cells": design.gain_cells,
                   "measured_by": design.cells_measured_by or "not measured; the MIM units carry every node"},
         "model": {"nominal": synthesis.nominal, "worst_ripple_db": synthesis.worst_ripple_db,
                   "worst_atten_db": synthesis.worst_attenuation_db},

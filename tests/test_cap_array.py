@@ -8,7 +8,7 @@ import pytest
 
 from rotaxa import cap_array, filter_netlist, layout_rules, synth
 
-SIDE = 11690
+SIDE = 10930
 
 
 @pytest.fixture(scope="module")
@@ -25,7 +25,7 @@ def plan(capacitors):
 def test_every_unit_of_the_synthesis_is_placed_once(capacitors, plan):
     placed = Counter((u.top, u.bottom) for u in plan.units if not u.dummy)
     assert placed == cap_array.expected_units(capacitors)
-    assert sum(placed.values()) == 122
+    assert sum(placed.values()) == 144
     places = [(u.row, u.column) for u in plan.units]
     assert len(places) == len(set(places)) == plan.rows * plan.columns
 
@@ -74,13 +74,13 @@ def test_one_mirrored_place_short_fails(capacitors):
 
 
 def test_schematic_lists_the_units_without_m(capacitors):
-    text = cap_array.schematic(capacitors, {"device": "sky130_fd_pr__cap_mim_m3_1", "side_um": 11.69},
+    text = cap_array.schematic(capacitors, {"device": "sky130_fd_pr__cap_mim_m3_1", "side_um": 10.93},
                                "designs/lpf5.toml", "synth.json")
     header = next(line for line in text.splitlines() if line.startswith(".subckt")).split()
     assert header[2:] == ["n1p", "n1n", "n2p", "n2n", "n3p", "n3n", "n4p", "n4n", "outp", "outn", "rep_outp",
                           "rep_outn", "vss"]
     units = [line.split() for line in text.splitlines() if line.startswith("x")]
-    assert len(units) == 122 and " m=" not in text
+    assert len(units) == 144 and " m=" not in text
     assert Counter((u[1], u[2]) for u in units) == cap_array.expected_units(capacitors)
 
 
@@ -97,7 +97,7 @@ def test_a_unit_of_another_size_fails(capacitors, plan):
     x, y, _, _ = units[inner]["box"]
     units[inner]["box"] = (x, y, x + SIDE - 10, y + SIDE)
     found = layout_rules.check_arrays(units, cap_array.expected_units(capacitors), "vss", SIDE)
-    assert any("11680 x 11690 nm" in message for message in found)
+    assert any("10920 x 10930 nm" in message for message in found)
 
 
 def test_a_missing_unit_fails(capacitors, plan):
@@ -115,7 +115,7 @@ def test_one_orientation_only_fails(capacitors, plan):
         if (unit["top"], unit["bottom"]) == ("n1n", "n1p"):
             unit["top"], unit["bottom"] = "n1p", "n1n"
     found = layout_rules.check_arrays(units, cap_array.expected_units(capacitors), "vss", SIDE)
-    assert any("top plate on n1n and the bottom plate on n1p, against 10" in m for m in found)
+    assert any("top plate on n1n and the bottom plate on n1p, against 12" in m for m in found)
 
 
 def test_halves_side_by_side_fail(capacitors):
@@ -268,16 +268,18 @@ def test_a_plate_on_no_labelled_net_fails_without_a_crash(capacitors, plan):
     assert any("against" in m for m in found)
 
 
-def test_width_where_a_group_wraps_apart_is_skipped(capacitors):
-    # at 9 columns 2C2's n1n-n3n group wraps past a row's end, so its halves sit in opposite columns
-    nine = cap_array.plan_array(capacitors, SIDE, 9)
-    found = layout_rules.check_arrays(cap_array.grid_units(nine), cap_array.expected_units(capacitors), "vss", SIDE)
+def test_width_where_a_group_wraps_apart_is_skipped(capacitors, monkeypatch):
+    # at 6 columns a group wraps past a row's end, so its halves sit in opposite columns. That width is also too
+    # long for the aspect limit, so the limit is lifted here to leave the array rule alone to skip it.
+    six = cap_array.plan_array(capacitors, SIDE, 6)
+    found = layout_rules.check_arrays(cap_array.grid_units(six), cap_array.expected_units(capacitors), "vss", SIDE)
     print(found)
     assert any("do not interleave" in message for message in found)
+    monkeypatch.setattr(cap_array, "MAX_ASPECT", 10.0)
+    with pytest.raises(cap_array.ArrayError):
+        cap_array.choose_columns(capacitors, SIDE, widths=[6])
+    assert cap_array.choose_columns(capacitors, SIDE, widths=[6, 7]) == 7
     chosen = cap_array.choose_columns(capacitors, SIDE)
     plan = cap_array.plan_array(capacitors, SIDE, chosen)
-    area, nine_area = plan.width * plan.height / 1e6, nine.width * nine.height / 1e6
-    print(f"{chosen} columns chosen, {area:,.0f} um2 against {nine_area:,.0f} um2 at 9")
-    assert chosen != 9 and nine.width * nine.height < plan.width * plan.height
     units = cap_array.grid_units(plan)
     assert layout_rules.check_arrays(units, cap_array.expected_units(capacitors), "vss", SIDE) == []

@@ -145,24 +145,24 @@ def test_bench_on_the_schematic_reads_zero(tmp_path, synthesis):
     print(result.stdout)
     assert result.returncode == 0
     assert figure(result) == pytest.approx(0.0, abs=1e-9)
-    # 11.69 um square: 2 x 136.6561 + 0.19 x 46.76 = 282.197 fF
-    assert "11.69 um square, 282.197 fF" in result.stdout
+    # 10.93 um square: 2 x 119.4649 + 0.19 x 43.72 = 247.237 fF
+    assert "10.93 um square, 247.237 fF" in result.stdout
 
 
 @pytest.mark.parametrize("corner", ["high", "low"])
 def test_bench_at_the_capacitor_corners(tmp_path, synthesis, corner):
-    # 1% of C1, 20 units, at the typical unit is 56.439 fF; at another corner the same wiring is that share of its unit
-    unit = tuning.unit_farad(11.69, *KIT[corner])
-    result = run_bench(tmp_path, synthesis, extracted(synthesis, ["Cw0 n1n n1p 56.4393f"]), corner)
+    # 1% of C1, 24 units, at the typical unit is 59.337 fF; at another corner the same wiring is that share of its unit
+    unit = tuning.unit_farad(10.93, *KIT[corner])
+    result = run_bench(tmp_path, synthesis, extracted(synthesis, ["Cw0 n1n n1p 59.3368f"]), corner)
     assert result.returncode == 0, result.stdout
-    assert figure(result) == pytest.approx(56.4393e-15 / (20 * unit) * 100, abs=1e-4)
+    assert figure(result) == pytest.approx(59.3368e-15 / (24 * unit) * 100, abs=1e-4)
 
 
 def test_bench_just_past_two_percent(tmp_path, synthesis):
-    # C_rep, 10 units of 282.197 fF: 57.0 fF is 2.02%, which the row's 2% does not hold
-    result = run_bench(tmp_path, synthesis, extracted(synthesis, ["Cw0 rep_outp rep_outn 57.0f",
+    # C_rep, 12 units of 247.237 fF: 60.0 fF is 2.02%, which the row's 2% does not hold
+    result = run_bench(tmp_path, synthesis, extracted(synthesis, ["Cw0 rep_outp rep_outn 60.0f",
                                                                    "Cw1 n1p n1n 30f"]))
-    assert figure(result) == pytest.approx(57.0 / (10 * 282.197) * 100, abs=1e-3)
+    assert figure(result) == pytest.approx(60.0 / (12 * 247.237) * 100, abs=1e-3)
     assert figure(result) > 2
 
 

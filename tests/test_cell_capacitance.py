@@ -80,9 +80,10 @@ def test_replica_target_counts_its_own_cell(design):
 
 
 def test_cells_that_fill_a_node_are_refused(root, tmp_path):
-    # 0.9 pF a pin puts 3.6 pF on node 2, whose ideal capacitance is 3.02 pF
+    # 0.9 pF a pin puts 6.3 pF on node 1 (the outputs of G_in, G_s, G_1c and the two gain cells, the inputs of G_s and
+    # G_1a), whose ideal capacitance is 6.11 pF, and 3.6 pF on node 2, whose ideal capacitance is 3.02 pF
     path = variant(root, tmp_path, input_capacitance_f="0.9e-12", output_capacitance_f="0.9e-12")
     with pytest.raises(SpecError) as error:
         synth.synthesise(load_design(path), log=lambda *_: None)
     print(error.value)
-    assert "on node 2" in str(error.value)
+    assert "on node 1" in str(error.value)

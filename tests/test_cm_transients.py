@@ -107,9 +107,20 @@ def test_garbled_table_fails(cm, bad):
         cm.read_table(bad, 3)
 
 
-def write_run(cm, folder, drop=None, log="idd_ma = 0.34\n"):
+def gain_table(cm, share, hold_mv=0.0):
+    """Node 1 stepped once more, with the gain cells on; hold_mv moves node 3 before the step"""
+    data = step_table(cm, [share] + [0.1] * 5)
+    data = data[data[:, 0] <= cm.FIRST_STEP + cm.WINDOW + 10e-9].copy()
+    data[:, 2:] = 0.9
+    early = data[:, 0] < cm.FIRST_STEP
+    data[early, 3] += np.where(data[early, 0] > 50e-9, hold_mv * 1e-3, 0)
+    return data
+
+
+def write_run(cm, folder, drop=None, log="idd_ma = 0.34\n", gain_share=0.07, gain_hold_mv=0.0):
     names = ["time"] + [f"cm{i}" for i in range(1, 7)]
     (folder / "cm_step.txt").write_text(text(step_table(cm, [0.05, 0.08, 0.1, 0.12, 0.15, 0.18]), names))
+    (folder / "cm_step_gain.txt").write_text(text(gain_table(cm, gain_share, gain_hold_mv), names))
     for case in range(1, 5):
         (folder / f"startup_case{case}.txt").write_text(text(startup_table(cm, 0.002, 0.01), names + ["v", "i"]))
     (folder / "run.log").write_text(log)
@@ -128,11 +139,36 @@ def test_post_prints_every_node_and_start_up(cm, root, tmp_path):
     print(result.stdout)
     assert result.returncode == 0
     figures = [float(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith("cm_overshoot_pct")]
-    assert figures == pytest.approx([5, 8, 10, 12, 15, 18], abs=0.1)
+    assert figures == pytest.approx([5, 8, 10, 12, 15, 18, 7], abs=0.1)
     assert "startup_ok = 1" in result.stdout
 
 
-@pytest.mark.parametrize("drop, log", [("cm_step.txt", "idd_ma = 0.34\n"), ("startup_case3.txt", "idd_ma = 0.34\n"),
+@pytest.mark.parametrize("share", [0.19, 0.21])
+def test_node_1_with_the_gain_cells_on_is_its_own_figure(cm, root, tmp_path, share):
+    # every other step overshoots by at most 18%, so the worst figure is node 1's with the gain cells on
+    write_run(cm, tmp_path, gain_share=share)
+    result = run_post(root, tmp_path)
+    figures = [float(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith("cm_overshoot_pct")]
+    print(result.stdout)
+    assert max(figures) == pytest.approx(100 * share, abs=0.1)
+    assert (max(figures) > 20) == (share > 0.2)
+
+
+@pytest.mark.parametrize("first, gain", [(0.0, 6.0), (6.0, 0.0)])
+def test_hold_takes_the_larger_of_both_runs(cm, root, tmp_path, first, gain):
+    write_run(cm, tmp_path, gain_hold_mv=gain)
+    if first:
+        data = step_table(cm, [0.05, 0.08, 0.1, 0.12, 0.15, 0.18])
+        early = data[:, 0] < cm.FIRST_STEP
+        data[early, 4] += np.where(data[early, 0] > 50e-9, first * 1e-3, 0)
+        (tmp_path / "cm_step.txt").write_text(text(data, ["time"] + [f"cm{i}" for i in range(1, 7)]))
+    result = run_post(root, tmp_path)
+    print(result.stdout)
+    assert "cm_hold_mv = 6.0000" in result.stdout
+
+
+@pytest.mark.parametrize("drop, log", [("cm_step.txt", "idd_ma = 0.34\n"), ("cm_step_gain.txt", "idd_ma = 0.34\n"),
+                                       ("startup_case3.txt", "idd_ma = 0.34\n"),
                                        (None, "no figure\n"), (None, "idd_ma = 0.34\nidd_ma = 0.35\n")])
 def test_post_fails_on_a_missing_file_or_supply_line(cm, root, tmp_path, drop, log):
     write_run(cm, tmp_path, drop, log)

@@ -100,7 +100,7 @@ def test_lossy_cells_read_the_model_ripple_just_past_its_limit(root, tmp_path, n
     # takes the gm that the bench tuned to, from the stand-in's law, because the attenuation at f_stop moves by
     # about 0.2 dB per 1e-3 of gm and the bisection leaves gm within 6e-5. gm runs from 30 uS, because at 26 uS
     # (vtune 0.3 V on the default law) these losses take the DC gain 1 dB low and the search leaves its mode there.
-    conductance = 5.5e-7
+    conductance = 5.52e-7
     figures, _ = bench(root, tmp_path, netlist, "ac.sp", output_conductance=conductance, gm_floor=30e-6,
                        gm_top=40e-6)
     circuit = synthesis.rounded
@@ -161,9 +161,9 @@ def test_ac_bench_judges_the_replica_output_offset(root, tmp_path, netlist, offs
 
 
 def test_ac_bench_judges_the_offset_only_within_a_factor_of_two_of_the_target(root, tmp_path, netlist):
-    # gm of 11 uS at 0.3 V and a step of 28 uS at 0.8 V, so the search visits 0.3 V at a replica gain of 0.22;
-    # an output offset current of 2.5 uA over gm gives 227 mV there and 51 mV at the tuned point (48.64 uS)
-    figures, log = bench(root, tmp_path, netlist, "ac.sp", gm_top=40e-6, gm_jump=28e-6, jump_at=0.8,
+    # gm of 11 uS at 0.3 V and a step of 31 uS at 0.8 V, so the search visits 0.3 V at a replica gain of 0.22;
+    # an output offset current of 2.5 uA over gm gives 227 mV there and 49 mV at the tuned point (51.07 uS)
+    figures, log = bench(root, tmp_path, netlist, "ac.sp", gm_top=40e-6, gm_jump=31e-6, jump_at=0.8,
                          offset_current=2.5e-6)
     step = re.search(r"step at vtune 0\.3 V: replica gain (\S+), offset (\S+) mV", log)
     print(f"step at 0.3 V: gain {step.group(1)}, offset {step.group(2)} mV; figures {sorted(figures)}")
@@ -189,9 +189,11 @@ def test_ac_bench_refuses_a_tuned_point_where_the_replica_does_not_read_unity(ro
 
 @pytest.mark.parametrize("deck, at", [("ac.sp", None), ("tune.sp", {"fc_target": 2.0e6})])
 @pytest.mark.parametrize("change_db, leaves", [(0.95, False), (1.05, True), (-1.05, True)])
-def test_benches_judge_the_dc_gain_at_each_step(root, tmp_path, netlist, deck, at, change_db, leaves):
-    # G_in's gm scaled moves the DC gain from -6.02 dB by change_db, against the 1 dB window
-    figures, log = bench(root, tmp_path, netlist, deck, at=at, gain_scale=10 ** (change_db / 20))
+def test_benches_judge_the_dc_gain_at_each_step(root, tmp_path, netlist, deck, at, change_db, leaves, design):
+    # the gain cells, each at a share of a filter cell's gm, move the DC gain from -6.02 dB by change_db, against the
+    # 1 dB window
+    share = (10 ** (change_db / 20) - 1) / design.gain_cells
+    figures, log = bench(root, tmp_path, netlist, deck, at=at, gain_share=share)
     print(f"{deck}: DC gain moved {change_db:+g} dB: figures {sorted(figures)}")
     assert ("vtune_v" in figures) is not leaves
 
@@ -246,7 +248,7 @@ def test_mc_deck_runs_the_ac_search(root):
 
 @pytest.mark.parametrize("change, expected", [
     ({}, 1),
-    ({"output_conductance": 5.5e-7, "gm_floor": 30e-6, "gm_top": 40e-6}, 0),   # ripple 1.52 dB
+    ({"output_conductance": 5.6e-7, "gm_floor": 30e-6, "gm_top": 40e-6}, 0),   # ripple 1.52 dB
     ({"gm_top": 40e-6}, 0),                                                     # not bracketed
     ({"mode_step": 0.055, "mode_from": 0.6}, 0),                                # leaves the mode
 ])
@@ -266,3 +268,12 @@ def test_mc_bench_limits_just_past_the_figures(root, tmp_path, netlist, synthesi
     figures, _ = bench(root, tmp_path, netlist, "mc.sp", at={limit: figure + offset})
     print(f"{limit} {figure + offset:.6f} against {figure:.6f}: hold {figures['hold']}")
     assert figures["hold"] == expected
+
+
+@pytest.mark.parametrize("change_db", [0.0, 1.05, -1.05])
+def test_tune_bench_reads_the_dc_gain_at_vtune_0v3(root, tmp_path, netlist, design, change_db):
+    # the gain cells at a share of a filter cell's gm each move the DC gain by 20 log10(1 + cells x share)
+    share = (10 ** (change_db / 20) - 1) / design.gain_cells
+    figures, _ = bench(root, tmp_path, netlist, "tune.sp", at={"fc_target": 2.0e6}, gain_share=share)
+    print(f"gain cells at {share:+.4f} of a cell each: {figures['dc_gain_0v3_db']:.4f} dB")
+    assert figures["dc_gain_0v3_db"] == pytest.approx(-6.0206 + change_db, abs=0.01)

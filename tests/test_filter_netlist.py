@@ -35,10 +35,13 @@ def test_cells_and_ports(tmp_path, summary):
     assert header == list(filter_netlist.PORTS)
     cells = {fields[0]: fields for fields in instances(text, "gm_ota")}
     assert sorted(cells) == sorted(["xg_in", "xg_s", "xg_1a", "xg_1b", "xg_1c", "xg_1d", "xg_2a", "xg_2b", "xg_2c",
-                                    "xg_2d", "xg_l", "xg_rep"])
-    # G_in alone takes vgain's range control
-    assert [name for name, fields in cells.items() if fields[6] == "vc2g"] == ["xg_in"]
-    assert all(fields[6] == "vc2" for name, fields in cells.items() if name != "xg_in")
+                                    "xg_2d", "xg_l", "xg_rep", "xg_in_g1", "xg_in_g2"])
+    # the gain cells alone take vgain's tail and range controls, and repeat G_in's pins
+    gain = ["xg_in_g1", "xg_in_g2"]
+    assert sorted(name for name, fields in cells.items() if fields[5:7] == ["vc1g", "vc2g"]) == gain
+    assert all(fields[5:7] == ["vc1", "vc2"] for name, fields in cells.items() if name not in gain)
+    assert all(cells[name][1:5] == cells["xg_in"][1:5] for name in gain)
+    assert cells["xg_in"][1:5] == ["inp", "inn", "n1p", "n1n"]
     assert cells["xg_rep"][1:5] == ["rep_inp", "rep_inn", "rep_outp", "rep_outn"]
     assert cells["xg_s"][1:5] == ["n1p", "n1n", "n1n", "n1p"]
     assert len(instances(text, "gm_bias")) == 1
@@ -52,7 +55,7 @@ def test_capacitors_are_one_block(tmp_path, summary):
     assert len(blocks) == 1
     assert blocks[0][1:-1] == ["n1p", "n1n", "n2p", "n2n", "n3p", "n3n", "n4p", "n4n", "outp", "outn", "rep_outp",
                                "rep_outn", "vss"]
-    assert "* capacitors, 122 units in all:" in text
+    assert "* capacitors, 144 units in all:" in text
 
 
 def block_schematic(summary):
@@ -63,7 +66,7 @@ def block_schematic(summary):
 def test_every_unit_is_an_instance(summary):
     text = block_schematic(summary)
     units = instances(text, UNIT)
-    assert len(units) == summary["unit"]["units"] == 122
+    assert len(units) == summary["unit"]["units"] == 144
     side = f"{summary['unit']['side_um']:.2f}"
     assert all(fields[-2:] == [f"w={side}", f"l={side}"] for fields in units)
     pairs = Counter((fields[1], fields[2]) for fields in units)
@@ -72,9 +75,9 @@ def test_every_unit_is_an_instance(summary):
             plus, minus = row["between"].split("-")
             # two halves of opposite orientation
             assert pairs[(plus, minus)] == pairs[(minus, plus)] == row["units"] // 2, row["name"]
-    # 2C4: 11 units a side, the larger half with its top plate on node 3, the same on both sides
-    assert pairs[("n3p", "outp")] == pairs[("n3n", "outn")] == 6
-    assert pairs[("outp", "n3p")] == pairs[("outn", "n3n")] == 5
+    # 2C4: 13 units a side, the larger half with its top plate on node 3, the same on both sides
+    assert pairs[("n3p", "outp")] == pairs[("n3n", "outn")] == 7
+    assert pairs[("outp", "n3p")] == pairs[("outn", "n3n")] == 6
 
 
 @pytest.mark.parametrize("zeros, expected", [([2.33, 1.56], (3, 5)), ([1.56, 2.33], (1, 3))])
@@ -84,7 +87,7 @@ def test_lowest_zero_bridge_in_either_order(zeros, expected):
 
 def test_the_lowest_zero_is_named_in_the_netlist(tmp_path, summary):
     for text in (written(tmp_path, summary), block_schematic(summary)):
-        assert "* 2C4: 11 units, n3p-outp and n3n-outn, each half, across the inductor of the lowest transmission " \
+        assert "* 2C4: 13 units, n3p-outp and n3n-outn, each half, across the inductor of the lowest transmission " \
             "zero" in text
 
 
@@ -104,6 +107,10 @@ def damaged(summary, change):
     (lambda s: s["ladder"].update(zeros=[1.5]), "transmission zeros"),
     (lambda s: s["prototype"].update(order=4), "must be odd"),
     (lambda s: s.update(design="lpf 5"), "plain identifier"),
+    (lambda s: s["cells"].pop("gain_cells"), "no 'gain_cells'"),
+    (lambda s: s["cells"].update(gain_cells=-1), "whole number from 0"),
+    (lambda s: s["cells"].update(gain_cells=2.0), "whole number from 0"),
+    (lambda s: s["cells"].update(gain_cells=True), "whole number from 0"),
 ])
 def test_garbled_synthesis_output_fails(tmp_path, summary, change, says):
     with pytest.raises(NetlistError) as error:
@@ -129,3 +136,10 @@ def test_command_fails_without_a_synthesis(root, tmp_path):
     print(result.stderr)
     assert result.returncode == 1
     assert "run python3 -m rotaxa synth first" in result.stderr
+
+
+@pytest.mark.parametrize("count", [0, 3])
+def test_gain_cells_follow_the_synthesis_count(tmp_path, summary, count):
+    text = written(tmp_path, damaged(summary, lambda s: s["cells"].update(gain_cells=count)))
+    names = sorted(fields[0] for fields in instances(text, "gm_ota") if fields[5:7] == ["vc1g", "vc2g"])
+    assert names == [f"xg_in_g{k}" for k in range(1, count + 1)]

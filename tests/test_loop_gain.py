@@ -101,11 +101,12 @@ def test_missing_file_fails(loop_gain, tmp_path):
         loop_gain.read_loop(tmp_path / "absent.txt")
 
 
-def test_missing_case_fails_the_run(root, tmp_path):
+@pytest.mark.parametrize("missing", [(3, 2), (4, 0)])
+def test_missing_case_fails_the_run(root, tmp_path, missing):
     frequency, gain = two_pole(1000.0, 1e5, 1e7)
-    for case in (1, 2, 3):
+    for case in (1, 2, 3, 4):
         for tune in (0, 1, 2):
-            if (case, tune) != (3, 2):
+            if (case, tune) != missing:
                 (tmp_path / f"cmfb_case{case}_tune{tune}.txt").write_text(text(frequency, gain))
     result = subprocess.run([sys.executable, str(root / "benches" / "loop_gain.py")], capture_output=True,
                             text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))

@@ -114,3 +114,39 @@ def test_an_end_out_of_mode_prints_no_gm(root, tmp_path):
     print(f"mode left above 1.5 V: figures {sorted(figures)}")
     assert "gm_high_us" not in figures
     assert figures["gm_low_us"] == pytest.approx(12.5, rel=1e-4)
+
+
+# each gain cell of the stand-in gives gain_tail times its gm at vc2 = vgain = 0 V, gm_floor + gm_top 0.3 / 2.4
+def gain_share_pct(gain_tail, cell_gm, gm_floor=1e-6, gm_top=100e-6):
+    return 2 * gain_tail * (gm_floor + gm_top * 0.3 / 2.4) / cell_gm * 100
+
+
+@pytest.mark.parametrize("share", [0.99, 1.01])
+def test_gain_cells_either_side_of_one_percent(root, tmp_path, share):
+    # the cell's least gm is gm_floor, 1 uS at vtune -0.3 V, against 13.5 uS from each gain cell at full tail
+    gain_tail = share / gain_share_pct(1.0, 1e-6)
+    figures = bench(root, tmp_path, gm_floor=1e-6, gain_tail=gain_tail)
+    print(f"gain_tail {gain_tail:.4e}: {figures['gain_off_pct']:.4f}%")
+    assert figures["gain_off_pct"] == pytest.approx(share, rel=1e-3)
+    assert (figures["gain_off_pct"] > 1) == (share > 1)
+
+
+def test_gain_cells_off_read_nothing(root, tmp_path):
+    figures = bench(root, tmp_path, gm_floor=1e-6)
+    assert figures["gain_off_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("dip, least_gm", [(0.0, 30e-6), (60e-6, 26.25e-6)])
+def test_gain_cells_read_where_the_cell_is_least(root, tmp_path, dip, least_gm):
+    # without the dip the cell is least at -0.3 V (30 uS); a dip of 60 uS at 1.05 V puts it least there, at
+    # 30 + 100 x 1.35 / 2.4 - 60 = 26.25 uS
+    figures = bench(root, tmp_path, gm_floor=30e-6, dip_depth=dip, gain_tail=1e-3)
+    expected = gain_share_pct(1e-3, least_gm, gm_floor=30e-6)
+    print(f"dip {dip * 1e6:g} uS: {figures['gain_off_pct']:.5f}% against {expected:.5f}%")
+    assert figures["gain_off_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_cell_without_gm_at_an_end_reads_no_gain_share(root, tmp_path):
+    # gm_floor 0: the cell has no gm at vtune -0.3 V, so the share is not read
+    figures = bench(root, tmp_path, gm_floor=0, gain_tail=1e-3)
+    assert "gain_off_pct" not in figures

@@ -57,7 +57,7 @@ def test_sizing_keeps_the_filter_budget(sized, targets):
 def test_degenerated_pair_gm_by_hand(sized, table, targets):
     # gm = 1 / (2 / gm1 + n R) with R the range device's two halves in series, each from the midpoint at the
     # sources' level with its gate on the range diode, and each side of the pair at its tail less half the diode's
-    # current, which is half the converter's (4 of its 8 fingers)
+    # current, which is the converter's whole current (8 of its 8 fingers)
     vtune = sized.vtune_tuned
     converter = sizing.converter_current(table, sized, "tt", vtune)
     nodes = sizing.levels(table, sized, "tt", converter)
@@ -65,7 +65,7 @@ def test_degenerated_pair_gm_by_hand(sized, table, targets):
     resistor = sizing.Model(table, "nfet_01v8", "tt", sizing.LENGTHS["range"])
     tail = sizing.TAIL_FINGERS * sizing.tail_unit(sized.reference_current["tt"], converter)
     assert tail == pytest.approx(sizing.TAIL_FINGERS * nodes["unit"], rel=1e-12)
-    diode = converter * 4 / 8
+    diode = converter * 8 / 8
     gm1 = pair.gm(tail - diode / 2, sized.ota.device("m1").squares)
     halves = [sized.ota.device(name) for name in ("mra", "mrb")]
     assert [(d.s, d.g, d.d) for d in halves] == [("smid", "rgate", "sp"), ("sn", "rgate", "smid")]
@@ -79,13 +79,16 @@ def test_degenerated_pair_gm_by_hand(sized, table, targets):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_converter_runs_from_off_to_its_limit(sized, table, targets, corner):
+    # the mirror diode carries the range floor alone with the ramp device off, and the floor over the limit at the top
     off = sizing.converter_current(table, sized, corner, 0.0)
     top = sizing.converter_current(table, sized, corner, targets.tune_max)
     limit = sizing.LIMIT_FINGERS * sized.reference_current[corner]
+    floor = sizing.RANGE_FLOOR_SHARE * sized.reference_current[corner]
     print(f"{corner}: converter {off * 1e6:.3f} uA at 0 V, {top * 1e6:.3f} uA at {targets.tune_max:g} V, "
-          f"limit {limit * 1e6:.3f} uA")
-    assert off == 0.0
-    assert top == pytest.approx(limit, rel=1e-9)
+          f"limit {limit * 1e6:.3f} uA, floor {floor * 1e9:.2f} nA")
+    assert off == pytest.approx(floor, rel=1e-12)
+    assert 10e-9 < floor < 0.02 * limit
+    assert top == pytest.approx(limit + floor, rel=1e-9)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

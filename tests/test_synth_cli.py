@@ -97,8 +97,9 @@ def test_lpf5_figures_are_unchanged(synthesised):
     # 0.930 dB and 49.03 dB before the cells' own capacitance, recorded in designs/lpf5.toml, was subtracted at
     # each node; the unit then moved from 11.10 um to 11.07 um and gm from 50.616 uS to 50.753 uS (0.919 dB,
     # 48.80 dB, 144 units). The CMFB compensation capacitors raised each cell's output capacitance from 6.86 fF to
-    # 69.05 fF, and the unit moved to 11.69 um and gm to 48.641 uS.
-    assert round(measured["ripple_db"], 3) == 0.987
-    assert round(measured["atten_db"], 2) == 46.55
-    assert summary["unit"]["units"] == 122
+    # 69.05 fF, and the unit moved to 11.69 um and gm to 48.641 uS (0.987 dB, 46.55 dB, 122 units). The two gain
+    # cells' outputs on node 1 then moved the unit to 10.93 um and gm to 51.07 uS.
+    assert round(measured["ripple_db"], 3) == 0.998
+    assert round(measured["atten_db"], 2) == 47.94
+    assert summary["unit"]["units"] == 144
     assert "5th" in result.stdout or "order 5" in result.stdout

@@ -182,7 +182,9 @@ def test_signoff_tuning_rows_are_the_computed_figures_or_stricter(root):
     floor, ceiling = computed["gm_floor_s"] * 1e6, computed["gm_ceiling_s"] * 1e6
     print(f"computed floor {floor:.4f} uS and ceiling {ceiling:.4f} uS; rows {rows['gm_tune_floor']['max']} "
           f"and {rows['gm_tune_ceiling']['min']}")
-    assert rows["gm_tune_floor"]["max"] == round(floor, 2)
+    # The floor row followed the computed figure down to 32.33 uS; the gain cells' outputs on node 1 raised the
+    # computation to 33.87 uS, and a row is never eased, so it keeps 32.33.
+    assert rows["gm_tune_floor"]["max"] <= round(floor, 2)
     # The ceiling row read 66.50 uS when the MIM units still carried the cells' own capacitance; with the cells
     # subtracted in the synthesis, and then the CMFB compensation capacitors among them, the computation gives
     # 63.06 uS, and a row is never eased, so it keeps 66.50.

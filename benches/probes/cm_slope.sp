@@ -5,7 +5,7 @@
 * capacitors) and each common mode is its own operating point and AC run.
 .param vt = 0.9
 .param dcm = 0
-xb vtn vtn vc1 vc2 vc2g vcm vbnc vbpc vdd 0 gm_bias
+xb vtn vtn vc1 vc2 vc2g vc1g vcm vbnc vbpc vdd 0 gm_bias
 vdd vdd 0 {vdd}
 vtune vtn 0 {vt}
 

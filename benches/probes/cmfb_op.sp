@@ -1,5 +1,5 @@
 * gm_ota CMFB operating point for the hand calculation of its loop
-xb vtune 0 vc1 vc2 vc2g vcm vbnc vbpc vdd 0 gm_bias
+xb vtune 0 vc1 vc2 vc2g vc1g vcm vbnc vbpc vdd 0 gm_bias
 xa vcm vcm p n vc1 vc2 vcm vbnc vbpc vdd 0 gm_ota
 cl p n 3p
 vdd vdd 0 {vdd}

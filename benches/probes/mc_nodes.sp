@@ -1,7 +1,9 @@
-* probe: the filter's nodes, DC gain and vc2g at a fixed vtune, with the mc bench's replica feedback
-xf inp inn outp outn vtune vtune rep_inp rep_inn rep_outp rep_outn vcm vdd 0 lpf5
+* probe: the filter's nodes and DC gain at a fixed vtune, with the mc bench's replica feedback
+xf inp inn outp outn vtune vgain rep_inp rep_inn rep_outp rep_outn vcm vdd 0 lpf5
 vdd vdd 0 {vdd}
 vtune vtune 0 {vtune}
+* the gain cells off, as the binding rows ask
+vgain vgain 0 0
 ecm cmb 0 vcm 0 1
 
 * filter input: a differential test signal about vcm
@@ -35,8 +37,6 @@ echo "out: common mode $&cm mV, offset $&dif mV"
 let cm = ((v(rep_outp) + v(rep_outn)) / 2 - v(vcm)) * 1000
 let dif = (v(rep_outp) - v(rep_outn)) * 1000
 echo "rep: common mode $&cm mV, offset $&dif mV"
-let dvc2 = (v(xf.vc2g) - v(xf.vc2)) * 1000
-echo "vc2g_minus_vc2_mv = $&dvc2"
 ac lin 1 1 1
 let h = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let g = h

@@ -8,7 +8,7 @@ vdd vdd 0 {{ vdd }}
 vtune vtune 0 {{ vtune }}
 
 * inputs driven about vcm, outputs held at vcm
-xbias_in vtune vtune vc1_in vc2_in vc2g_in vcm_in vbnc_in vbpc_in vdd 0 gm_bias
+xbias_in vtune vtune vc1_in vc2_in vc2g_in vc1g_in vcm_in vbnc_in vbpc_in vdd 0 gm_bias
 ecm_in cm_in 0 vcm_in 0 1
 vinp inp_in cm_in dc 0 ac {{ half }}
 vinn inn_in cm_in dc 0 ac {{ half }} 180
@@ -17,7 +17,7 @@ voutn_held outn_in cm_in 0
 xin inp_in inn_in outp_in outn_in vc1_in vc2_in vcm_in vbnc_in vbpc_in vdd 0 gm_ota
 
 * outputs driven about vcm, inputs held at vcm
-xbias_out vtune vtune vc1_out vc2_out vc2g_out vcm_out vbnc_out vbpc_out vdd 0 gm_bias
+xbias_out vtune vtune vc1_out vc2_out vc2g_out vc1g_out vcm_out vbnc_out vbpc_out vdd 0 gm_bias
 ecm_out cm_out 0 vcm_out 0 1
 vinp_held inp_out cm_out 0
 vinn_held inn_out cm_out 0

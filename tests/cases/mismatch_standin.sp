@@ -34,7 +34,7 @@ rcmp outp vcm {common_mode_resistance}
 rcmn outn vcm {common_mode_resistance}
 .ends gm_ota
 
-.subckt gm_bias vtune vgain vc1 vc2 vc2g vcm vbnc vbpc vdd vss
+.subckt gm_bias vtune vgain vc1 vc2 vc2g vc1g vcm vbnc vbpc vdd vss
 * tail output: the unit current, a boost above vtune = 0.5 V and a diode-like load
 bunit vdd vc1 i = unit_current + boost_slope * max(v(vtune) - 0.5, 0)
 rdiode vc1 vss 400k
@@ -43,6 +43,7 @@ rdiode vc1 vss 400k
 vvcm vcm vss 1.0
 rvc2 vc2 vss 1meg
 rvc2g vc2g vss 1meg
+rvc1g vc1g vss 1meg
 rbnc vbnc vss 1meg
 rbpc vbpc vss 1meg
 .ends gm_bias

@@ -84,7 +84,7 @@ The device table that the sizing uses, rotaxa/kits/sky130A_devices.toml, is gene
 python3 -m rotaxa netlist designs/lpf5.toml
 ```
 
-writes build/netlist/lpf5.spice from build/synth/lpf5/synth.json and the template rotaxa/templates/filter.spice.j2: the eleven transconductors of the signal flow and the replica G_rep as gm_ota instances, one gm_bias, and one instance of the capacitor block lpf5_caps, which holds every capacitor as repeated instances of the chosen cap_mim_m3_1 unit, a floating capacitor's units split into two halves of opposite plate orientation. G_in's range device takes vc2g, which gm_bias makes from vgain. The ports are those of the plan: inp, inn, outp, outn, vtune, vgain, rep_inp, rep_inn, rep_outp, rep_outn, vcm, vdd and vss. doc/lpf5.md describes the filter and its benches.
+writes build/netlist/lpf5.spice from build/synth/lpf5/synth.json and the template rotaxa/templates/filter.spice.j2: the eleven transconductors of the signal flow, the gain cells in parallel with G_in and the replica G_rep as gm_ota instances, one gm_bias, and one instance of the capacitor block lpf5_caps, which holds every capacitor as repeated instances of the chosen cap_mim_m3_1 unit, a floating capacitor's units split into two halves of opposite plate orientation. G_in is on vc1 and vc2 like every other cell; the gain cells, as many as designs/lpf5.toml's gain_high_db asks (two), take vc1g and vc2g, which gm_bias makes from vgain and which are off at vgain 0 V. The ports are those of the plan: inp, inn, outp, outn, vtune, vgain, rep_inp, rep_inn, rep_outp, rep_outn, vcm, vdd and vss. doc/lpf5.md describes the filter and its benches.
 
 ```
 python3 -m rotaxa caps designs/lpf5.toml
