@@ -147,4 +147,4 @@ The run of the measured figures above took 1,078 s on 8 cores (the spec group 66
 | mismatch | 30 | 61 | |
 | caps | 3 | 3 | |
 
-The faults add three ac runs (halved_lowest_zero_capacitor) and three tune runs (shrunken_tail_device_tune_high) of the whole filter. Against the run of 2026-12-24 (ac 590 s, tune 554 s, mc 3,364 s, ota 284 s, cmfb 110 s, mismatch 36 s), the whole-filter benches did not grow with the two gain cells and the node-1 transient with the gain cells on, the ota bench grew by its gain cells' sweep, and the cmfb bench by its fourth case (node 1's five loops) and node 1's two off gain cells. The sum of the benches' run time is 4,984 s against 4,942 s, so `.ci/run` on 2 cores is expected near the 51.1 min of its last 2-core measurement (the commit before the transconductor's common-mode change); this is an estimate from the 8-core run, not a 2-core measurement.
+The faults add three ac runs (halved_lowest_zero_capacitor) and three tune runs (shrunken_tail_device_tune_high) of the whole filter. Against the run of 2026-12-24 (ac 590 s, tune 554 s, mc 3,364 s, ota 284 s, cmfb 110 s, mismatch 36 s), the whole-filter benches did not grow with the two gain cells and the node-1 transient with the gain cells on, the ota bench grew by its gain cells' sweep, and the cmfb bench by its fourth case (node 1's five loops) and node 1's two off gain cells. The sum of the benches' run time is 4,984 s against 4,942 s. `.ci/run` on a clean clone of the commit that brought the gain cells, run on 2 cores (taskset), took 57 min 55 s (pytest 3 min 44 s, the spec group 2,331 s, the faults 806 s, the extractions 134 s), against 51.1 min at the commit before the transconductor's common-mode change: within the 60 minutes, 2 minutes from them and 8 minutes over the plan's 50-minute budget for the table of runs. Whole-filter runs take about 2.4 GB of memory each, so more than about nine at once exceed this machine's 23 GB.
