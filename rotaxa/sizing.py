@@ -27,12 +27,6 @@ CONVERTER_FINGERS = 8
 # LIMIT_FINGERS reference currents is the filter cells' ceiling, one reference current plus BOOST_SHARE of the
 # tuning converter's ceiling: (1 + 3 / 12) / 3 = 5 / 12, in GAIN_TAIL_FINGERS fingers at the mirror's length
 GAIN_TAIL_SHARE = (1 + LIMIT_FINGERS * BOOST_SHARE) / LIMIT_FINGERS
-# the range floor: a sink on vc2 of this share of the reference current (a minimum-width device at the resistor's
-# length on the reference's NMOS gate, a weak-inversion copy of n1), so that the filter cells' range gates never
-# close. With the converter off, as below vtune of about 0.4 V, the cells' gm then sits at some 5 to 7 uS instead of
-# about 1 uS, where the cells' offset currents moved the filter's nodes by hundreds of millivolts under mismatch and
-# took the output's common mode out of its window in 5 of 30 samples. The gain cells' vc2g has no floor.
-# (RANGE_FLOOR_SHARE is set below, beside the reference's geometry.)
 GAIN_TAIL_FINGERS = 3
 # the range gate of each cell: a diode on the midpoint of the range device's two halves, so that the gate sits one
 # diode above the pair's source common mode and gm does not follow the input common mode; the diode carries the
@@ -69,7 +63,14 @@ REFERENCE_N_WIDTH = 8.0
 REFERENCE_P_WIDTH = 4.0
 RESISTOR_WIDTH = 2.0
 GATE_DIODE_WIDTH = 0.84
-RANGE_FLOOR_SHARE = (MIN_WIDTH / LENGTHS["resistor"]) / (REFERENCE_N_WIDTH / LENGTHS["reference_n"])
+# the floor sinks, nfl on vc2 and ncg on vc1g: a minimum-width device at the resistor's length on the reference's NMOS
+# gate, a weak-inversion copy of n1 at RANGE_FLOOR_SHARE of the reference current. On vc2 it is the range floor, so
+# that the filter cells' range gates never close: with the converter off, below vtune of about 0.4 V, the cells' gm
+# sits at 4.6 to 11 uS (tt, ss, ff) instead of about 1 uS, where the cells' offset currents moved the filter's nodes
+# by hundreds of millivolts under mismatch and took the output's common mode out of its window in 5 of 30 samples.
+# On vc1g it holds the gain cells' tails at zero bias while the vgain converter carries less.
+FLOOR_SINK = (MIN_WIDTH, LENGTHS["resistor"])
+RANGE_FLOOR_SHARE = (FLOOR_SINK[0] / FLOOR_SINK[1]) / (REFERENCE_N_WIDTH / LENGTHS["reference_n"])
 # the vcm stack's resistor drops a quarter volt on two tail units
 VCM_RESISTOR_SHARE = 1.1
 # vcm's replica finger has this share of a pair finger's width at its current density, which lifts vcm by about
@@ -471,7 +472,7 @@ def size(table, targets, reference_scale=None, reference_currents=None, referenc
         _like(unit_n, "nc1", 1, "vc1", "vc1", "vss", "vss"),
         # the tuning converter's mirror diode is vc2, the range control that every cell copies
         _like(converter_p, "pc", CONVERTER_FINGERS, "vc2", "vc2", "vdd", "vdd"),
-        Device("nfl", "nfet_01v8", MIN_WIDTH, LENGTHS["resistor"], 1, "vc2", "nb", "vss", "vss", "sat"),
+        Device("nfl", "nfet_01v8", *FLOOR_SINK, 1, "vc2", "nb", "vss", "vss", "sat"),
         Device("mv", "nfet_01v8", RAMP_WIDTH, LENGTHS["ramp"], 1, "vc2", "vtune", "z", "vss", "sat"),
         _like(reference_n, "nlim", LIMIT_FINGERS, "z", "nb", "vss", "vss", "ramp"),
         Device("pcb", "pfet_01v8", boost_width, LENGTHS["mirror_p"], 1, "vc1", "vc2", "vdd", "vdd", "sat"),
@@ -485,9 +486,8 @@ def size(table, targets, reference_scale=None, reference_currents=None, referenc
         Device("pcv", "pfet_01v8", gain_tail_width, LENGTHS["mirror_p"], GAIN_TAIL_FINGERS, "vc1g", "vc2g", "vdd",
                "vdd", "sat"),
         _like(unit_n, "nc1g", 1, "vc1g", "vc1g", "vss", "vss"),
-        # a sink of a few hundredths of the reference current on vc1g: while the vgain converter carries less, as at
-        # vgain 0 V where only leakage reaches vc1g, it holds vc1g at vss and the gain cells' tails at zero bias
-        Device("ncg", "nfet_01v8", MIN_WIDTH, LENGTHS["resistor"], 1, "vc1g", "nb", "vss", "vss", "sat"),
+        # the floor sink on vc1g: at vgain 0 V, where only leakage reaches vc1g, it holds vc1g at vss
+        Device("ncg", "nfet_01v8", *FLOOR_SINK, 1, "vc1g", "nb", "vss", "vss", "sat"),
         _like(unit_n, "nm", 1, "vc1m", "vc1", "vss", "vss"),
         _like(unit_p, "pm", 1, "vc1m", "vc1m", "vdd", "vdd"),
         _like(reference_p, "pv", replica_fingers * FLOOR_FINGERS, "vcm", "pb", "vdd", "vdd"),
