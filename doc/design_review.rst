@@ -153,3 +153,9 @@ The figures quoted for the ideal netlist come from ``python3 -m pytest -v tests/
      - The CMFB compensation of row 18 inside the cell, with no capacitance from the outputs to ground. The cells' larger output capacitance (69.05 fF) is subtracted in the synthesis, which now rounds to 122 units of 11.69 um.
      - The cut cell without compensation read -16.4 degrees at tt in a deck outside the project, the same deck with the compensation reads the cmfb bench's figures; the cm_hold row (at most 5 mV) holds every node of the filter in a transient from its operating point at every corner.
      - Covered now and met on the schematic filter.
+   * - 29
+     - The documents listed thd only as unbuilt, gave vcm as about 0.9 V, and stated neither that vtune needs resetting over temperature and supply nor the output's load.
+     - medium
+     - Each statement corrected.
+     - None, documents only.
+     - Closed.

@@ -82,7 +82,7 @@ vcm comes from a replica input finger over a triode device gated like the refere
 | vgain | input | control of the gain cells through vc2g and vc1g; at 0 V both are off |
 | vc1, vc2, vbnc, vbpc | output | biases of gm_ota |
 | vc2g, vc1g | output | range control and tail bias of the gain cells, in place of vc2 and vc1 |
-| vcm | output | common-mode level, about 0.9 V |
+| vcm | output | common-mode level, 0.978 V at tt, 1.024 V at ss and 0.957 V at ff (the operating points of `python3 -m rotaxa size designs/lpf5.toml`) |
 | vdd, vss | supply | vss also taps the substrate |
 
 ## Sizing

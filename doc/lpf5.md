@@ -32,13 +32,15 @@ The array holds 144 units, 24,075 um^2 of unit area. The rounded ideal ladder gi
 | vcm | output | common-mode level for the driver |
 | vdd, vss | supply | 1.62 V to 1.98 V, one ground that also taps the substrate |
 
+The outputs are node 5 of the ladder and are not buffered. The filter's figures in this description are measured with nothing connected to outp and outn. A capacitance from each output to ground adds half its value to C5, and the tuning through the replica does not correct it. The outputs are meant for a light load, such as the inputs of the next stage's transconductor.
+
 ## The filter's netlist
 
 build/netlist/lpf5.spice is written from the synthesis output (build/synth/lpf5/synth.json) through a Jinja2 template by `make`. It holds gm_bias, the eleven cells of the signal flow (G_in, G_s, G_1a to G_1d, G_2a to G_2d, G_l), the two gain cells G_in_g1 and G_in_g2 and G_rep as gm_ota instances, and one instance of the capacitor block lpf5_caps (below), whose schematic holds every capacitor as repeated instances of the synthesis' cap_mim_m3_1 unit, with no m=, written from the same capacitor list. A floating capacitor's units are split into two halves of opposite plate orientation, so that both nets of a node see the same bottom-plate capacitance; a bridging capacitor's odd unit goes to the half whose top plate is on the lower-numbered node. Until the filter's layout exists, signoff simulates the filter with the block's schematic, so the block's wiring is not yet in the filter's figures. Every cell of the signal flow, G_in among them, and the replica are on vc1 and vc2 from vtune, so G_in tracks the other cells within their own mismatch. The gain cells repeat G_in's pins, from the filter's input to node 1, and take vc1g and vc2g, which vgain sets through its own converter in gm_bias; at vgain 0 V their tails are off (the transconductor description, gm_bias). Their count comes from the stretch row gain_high: designs/lpf5.toml gives its gain, 2.6 dB, as gain_high_db, and with each gain cell at gm_high_s (70 uS) G_in's total gm must reach 10^((2.6 + 6.02) / 20) = 2.70 times 50 uS, so ceil(1.70 x 50 / 70) = 2 cells (rotaxa.spec.gain_cell_count; the synthesis output records the count). Their outputs load node 1 with two more cells' output capacitance, which the synthesis subtracts from C1 like the other cells'; with them the synthesis rounds to 144 units of 10.93 um, against 122 units of 11.69 um before. The benches of the binding rows hold vgain at 0 V.
 
 ## Tuning through the replica
 
-The replica integrator G_rep drives C_rep and shares the filter's bias. vtune is set so that the replica's unity-gain frequency equals the synthesis target, which puts the filter's -3 dB frequency at its synthesised value at every corner.
+The replica integrator G_rep drives C_rep and shares the filter's bias. vtune is set so that the replica's unity-gain frequency equals the synthesis target, which puts the filter's -3 dB frequency at its synthesised value at every corner. This release has no loop that holds vtune, so you must set it again through the replica whenever the temperature or the supply moves. A vtune found at one temperature or supply does not hold the ripple and attenuation rows at another.
 
 The replica has no DC feedback of its own, and its DC gain is 500 or more. An input offset of 2 mV would therefore ask for 1 V of differential output, which rails the outputs and takes the CMFB out of its range. Whatever drives rep_inp and rep_inn must close slow DC feedback from each replica output to the opposite input and AC-couple the test signal. The benches take the feedback about vcm: a source of vcm plus half the output difference, through 1 GOhm, to each input, and 1 nF in series with each test source. Feedback taken from the outputs themselves would put the replica's inputs at its outputs' common mode, whose CMFB offset (10 to 20 mV under mismatch) moved the cell's gm by about 0.44% a millivolt at tt before the range gate moved into the cell; the cell now moves by about 0.005% a millivolt (the transconductor description), and the feedback about vcm is kept. The unity-gain frequency is measured from the replica's own input pins to its outputs, so the feedback does not change it.
 
