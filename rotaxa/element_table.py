@@ -13,6 +13,7 @@ SCALE = {"ohm": 1.0, "kohm": 1e3, "H": 1.0, "kH": 1e3, "mH": 1e-3, "F": 1.0, "nF
          "pF": 1e-12, "fF": 1e-15, "uS": 1e-6}
 PREFIXES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0, "k": 3, "M": 6}
 BASES = ("ohm", "H", "F", "S")
+ROUNDING_NOISE = 1e-9
 
 STAGES = {
     "normalised": "normalised (1 ohm, 1 rad/s)",
@@ -130,6 +131,9 @@ def _engineering(value, unit):
 
 
 def _percent(fraction):
+    # Print rounding noise as zero, because its digits differ between machines and the committed table must not.
+    if abs(fraction) < ROUNDING_NOISE:
+        fraction = 0.0
     return f"{100 * fraction:+.3g}%"
 
 

@@ -33,6 +33,19 @@ def test_misprinted_unit_lists_both_readings():
     assert entry.relative == pytest.approx(-0.9991, abs=1e-4)
 
 
+@pytest.mark.parametrize("computed, shown", [
+    (20e3 / (1 - 2.1e-13), "+0%"),
+    (20e3 / (1 + 0.9e-9), "+0%"),
+    (20e3 / (1 - 0.9e-9), "+0%"),
+    (20e3 / (1 + 1.1e-9), "+1.1e-07%"),
+    (20e3 / (1 - 1.1e-9), "-1.1e-07%"),
+])
+def test_rounding_noise_prints_as_zero_and_a_difference_past_it_does_not(computed, shown):
+    entry = Row("impedance", "R2", "R2", "20", "kohm", 20e3, computed, 1e3)
+    print(computed, element_table._percent(entry.relative))
+    assert element_table._percent(entry.relative) == shown
+
+
 def test_prefix_steps_in_both_directions():
     assert element_table.unit_with_prefix("nF", 6) == "mF"
     assert element_table.unit_with_prefix("kohm", -3) == "ohm"

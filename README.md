@@ -63,7 +63,7 @@ The step writes build/synth/lpf5/:
 
 The ideal AC run must meet four figures, measured by Rotaxa from the ngspice output: ripple of at most filter.ripple_db from DC to the edge (the edge itself is in the sweep), attenuation of at least filter.attenuation_db from the stopband edge to 100 MHz against the passband maximum, the -3 dB frequency within 0.2% of the synthesised value, and the -6.02 dB passband gain of the double termination. The command exits with 1 when a figure is missed and with 2, writing nothing, when the specification is wrong or cannot be met. A refusal names each check that failed, with its figure and its limit, and no other. Because the unrounded ladder's ripple equals the prototype's, ripple and attenuation within 1e-4 dB of a limit count as on it, and the figures are printed with enough digits to show on which side they lie.
 
-The published K_S and the comparison with "The Design of A CMOS Gm-C Lowpass Filter with Variable Cutoff Frequency for Direct Conversion Receiver", Table 2, belong to the design that the paper describes (order 5, 1 dB ripple, stopband ratio 1.5). Its comparison is committed as doc/element_table.md and is rewritten by `make element-table`. It reads each disagreeing entry also in the unit prefix nearest the computed value, so that a misprinted unit is told apart from a value that disagrees. For any other design the synthesis prints its own minimum stopband attenuation and says that no published figure is known, and the element-table step says that it has no published table to compare with.
+The published K_S and the comparison with "The Design of A CMOS Gm-C Lowpass Filter with Variable Cutoff Frequency for Direct Conversion Receiver", Table 2, belong to the design that the paper describes (order 5, 1 dB ripple, stopband ratio 1.5). Its comparison is committed as doc/element_table.md and is rewritten by `make element-table`. It reads each disagreeing entry also in the unit prefix nearest the computed value, so that a misprinted unit is told apart from a value that disagrees. A relative difference below one part in 10^9 is rounding noise and is printed as zero. For any other design the synthesis prints its own minimum stopband attenuation and says that no published figure is known, and the element-table step says that it has no published table to compare with.
 
 ## Sizing and laying out the cells
 

@@ -56,7 +56,7 @@ The prototype's minimum stopband attenuation is 53.875 dB, against the published
 | impedance scaled | C3 | C3 | 0.12458 nF | 124580 nF | -100% | no |
 | impedance scaled | C4 | C4 | 0.02676 nF | 25974.9 nF | -100% | no |
 | impedance scaled | C5 | C5 | 0.08564 nF | 85944.5 nF | -100% | no |
-| impedance scaled | R2 | R2 | 20 kohm | 20 kohm | -2.52e-11% | yes |
+| impedance scaled | R2 | R2 | 20 kohm | 20 kohm | +0% | yes |
 | frequency scaled | R1 | R | 20 kohm | 20 kohm | +0% | yes |
 | frequency scaled | L1 | L1 | 1.2436 mH | 1.24388 mH | -0.0222% | no |
 | frequency scaled | L2 | L2 | 1.0104 mH | 1.01047 mH | -0.0065% | no |
@@ -65,8 +65,8 @@ The prototype's minimum stopband attenuation is 53.875 dB, against the published
 | frequency scaled | C3 | C3 | 7.381 pF | 7.93103 pF | -6.94% | no |
 | frequency scaled | C4 | C4 | 1.654 pF | 1.65362 pF | +0.0232% | yes |
 | frequency scaled | C5 | C5 | 5.471 pF | 5.4714 pF | -0.0073% | yes |
-| frequency scaled | R2 | R2 | 20 kohm | 20 kohm | -2.52e-11% | yes |
-| gm-C | gm1 | gm_m2 | 50 uS | 50 uS | -1.36e-14% | yes |
+| frequency scaled | R2 | R2 | 20 kohm | 20 kohm | +0% | yes |
+| gm-C | gm1 | gm_m2 | 50 uS | 50 uS | +0% | yes |
 | gm-C | CL1 | C4 | 3.109 pF | 3.10969 pF | -0.0222% | no |
 | gm-C | CL2 | C2 | 2.536 pF | 2.52616 pF | +0.389% | no |
 | gm-C | C1 | C1 | 6.292 fF | 6292.56 fF | -99.9% | no |
@@ -74,4 +74,4 @@ The prototype's minimum stopband attenuation is 53.875 dB, against the published
 | gm-C | C3 | C3 | 7.381 pF | 7.93103 pF | -6.94% | no |
 | gm-C | C4 | C4 | 1.654 pF | 1.65362 pF | +0.0232% | yes |
 | gm-C | C5 | C5 | 5.471 pF | 5.4714 pF | -0.0073% | yes |
-| gm-C | gm2 | gm_m1 | 50 uS | 50 uS | -1.36e-14% | yes |
+| gm-C | gm2 | gm_m1 | 50 uS | 50 uS | +0% | yes |
