@@ -41,7 +41,7 @@ def test_misprinted_unit_lists_both_readings():
     (20e3 / (1 - 1.1e-9), "-1.1e-07%"),
 ])
 def test_rounding_noise_prints_as_zero_and_a_difference_past_it_does_not(computed, shown):
-    entry = Row("impedance", "R2", "R2", "20", "kohm", 20e3, computed, 1e3)
+    entry = row("20", "kohm", computed)
     print(computed, element_table._percent(entry.relative))
     assert element_table._percent(entry.relative) == shown
 
